@@ -1,0 +1,25 @@
+kisbal ac: gain, s11 and output balance, 0.3 to 3 GHz
+
+.include circuits/kisbal.spice
+.include benches/board.spice
+
+vdd vdd 0 {vdd}
+vdrv vdrv 0 {vdd}
+vsrc src 0 dc 0 ac 1
+rsrc src port 50
+xbench port rf_in outp outn vdd vdrv 0 board_enabled
+xchoke rf_in 0 board_choke
+
+.control
+set num_threads=1
+op
+print v(rf_in) v(xbench.xdut.xcore.dp) v(xbench.xdut.xcore.dn) v(outp) v(outn) i(vdd) v(xbench.xdut.g3) v(xbench.xdut.g2) v(xbench.xdut.vg1) v(xbench.xdut.vcas) v(xbench.xdut.xcore.cx)
+ac lin 55 0.3e9 3e9
+let src = v(src)
+let port = v(port)
+let rfin = v(rf_in)
+set wr_singlescale
+set wr_vecnames
+wrdata ac.dat src port rfin outp outn
+.endc
+.end

@@ -1,0 +1,58 @@
+* board and bench parts around kisbal
+
+* 50 ohm port, dc block and pad; the source and its resistor stay in the deck so s11 can
+* be taken at the port node
+.subckt board_input port rf_in vss
+cblock port rf_in 100p
+cpad rf_in vss 150f
+.ends board_input
+
+* choke with all its loss in series: q of 8 at 1 GHz, 31.4 ohm at dc for 40 nH
+.subckt board_choke rf_in vss
+lchoke rf_in mid 40n
+rloss mid vss 31.4
+.ends board_choke
+
+* choke with the same q of 8 at 1 GHz but 1 ohm at dc, the rest of its loss in parallel
+.subckt board_choke_lowdcr rf_in vss
+lchoke rf_in mid 40n
+rdc mid vss 1
+rac rf_in mid 2011
+.ends board_choke_lowdcr
+
+* mixer input
+.subckt board_load out vss
+rload out vss 2k
+cload out vss 200f
+.ends board_load
+
+* reference current with real compliance: a pmos mirror on the driver supply, fed by 100 uA
+.subckt board_iref iref vdrv vss
+iset bias vss 100u
+xref bias bias vdrv vdrv sky130_fd_pr__pfet_01v8 w=40 l=2 nf=4 ad=5.8 as=6.96 pd=41.16 ps=50.16
+xout iref bias vdrv vdrv sky130_fd_pr__pfet_01v8 w=40 l=2 nf=4 ad=5.8 as=6.96 pd=41.16 ps=50.16
+.ends board_iref
+
+* digital pin driver on the driver supply
+.subckt board_driver in out vdrv vss
+xbuf in vss vss vdrv vdrv out sky130_fd_sc_hd__buf_2
+.ends board_driver
+
+* the analog cells held enabled by static drivers, with their input network, reference and
+* loads; the choke is placed by the deck so its model can be swapped
+.subckt board_enabled port rf_in outp outn vdd vdrv vss code=4
+xinput port rf_in vss board_input
+xiref iref vdrv vss board_iref
+vcode2 c2 vss {vdd*floor(code/4)}
+vcode1 c1 vss {vdd*(floor(code/2)-2*floor(code/4))}
+vcode0 c0 vss {vdd*(code-2*floor(code/2))}
+xdt2 c2 trim2 vdrv vss board_driver
+xdt1 c1 trim1 vdrv vss board_driver
+xdt0 c0 trim0 vdrv vss board_driver
+xdpd vss pd vdrv vss board_driver
+xdpdb vdrv pd_b vdrv vss board_driver
+xdpre vss pre vdrv vss board_driver
+xdut rf_in iref trim2 trim1 trim0 pd pd_b pre outp outn vdd vss kisbal_analog
+xloadp outp vss board_load
+xloadn outn vss board_load
+.ends board_enabled

@@ -1,0 +1,84 @@
+* kisbal_bias: mirrors from iref, gate bias of m1, m2 and mc, follower tail bias, ptat ladder sink
+
+.subckt kisbal_bias iref rf_in vg1 g2 vcas vbf itop lad pre pd pd_b vdd vss
+
+* reference diode behind a series switch; the switch opens on pd so the pin rises to the
+* source's rail instead of sinking 100 uA into the clamp
+xmsref iref pd_b nref vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* 8 um at 100 uA, 1/12 of a follower tail
+xmnref nref nref vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+
+* tail bias through a low-pass, so the reference noise is not multiplied into the tails
+xrvbf nref vbf vss sky130_fd_pr__res_high_po w=0.69 l=20.2
+xcvbf vbf vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+
+* pmos mirror, 50 uA reference; 10 um per 12.5 uA keeps vsg near 1.1 V for headroom at 1.62 V
+xmnp pref nref vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpref pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=6.96 pd=41.16 ps=50.16
+* about 100 uA into the m1 replica and 150 uA into the m2 replica; each is one unit finger,
+* and the ratios were set at tt against the replicas' lower vds and higher source-body bias
+xmp1 g1r pref vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 nf=5 ad=8.7 as=8.7 pd=61.74 ps=61.74
+xmp2 vg2 pref vdd vdd sky130_fd_pr__pfet_01v8 w=132 l=0.5 nf=12 ad=19.14 as=22.33 pd=135.48 ps=158.06
+xmpc vcr pref vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=6.96 pd=41.16 ps=50.16
+* the m2 replica's current plus the 50 uA that the ladder takes from the trim replica
+xmpt itop pref vdd vdd sky130_fd_pr__pfet_01v8 w=176 l=0.5 nf=16 ad=25.52 as=28.71 pd=180.64 ps=203.22
+xmpw na pref vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* m1 replica referred to rf_in, so the choke's dc resistance drops out of m1's current
+* one unit finger, 1/24 of m1; rx equals rf, so vg1 - rf_in equals the replica's vgs
+xrx g1r x1 vss sky130_fd_pr__res_high_po w=1.41 l=3.3
+xm1r x1 g1r s1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 1 kohm: the rf_in shunt stays near 2 kohm with the replica's 1/gm
+xrf s1 rf_in vss sky130_fd_pr__res_high_po w=1.41 l=3.3
+xrvf x1 vg1 vss sky130_fd_pr__res_high_po w=1.41 l=3.3
+* bypass at the m1 gate
+xcvg1 vg1 vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+
+* m2 replica, one unit finger (1/50 of m2), and rb2 to the ac-coupled gate
+xm2r vg2 vg2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrb2 vg2 g2 vss sky130_fd_pr__res_high_po w=0.69 l=20.2
+* precharge shorts rb2 while pre is high
+xmpren vg2 pre g2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmprep vg2 pre_b g2 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xmprei pre_b pre vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmprej pre_b pre vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* cascode gate: mc replica at 50 uA over a resistor that sets cx near 0.37 V
+xmcr vcr vcr scr vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrcas scr vss vss sky130_fd_pr__res_high_po w=0.69 l=14.6
+xrvcas vcr vcas vss sky130_fd_pr__res_high_po w=0.69 l=5
+xcvcas vcas vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+
+* ptat ladder current: widlar pair, 12.5 uA into ma and 50 uA out of mb at 32:1 in width,
+* so 50 uA x rw = nUT ln 8 (about 75 mV at tt); mb's drain is the ladder bottom
+xma na na vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmb lad na sw vss sky130_fd_pr__nfet_01v8 w=128 l=1 nf=32 ad=18.56 as=19.14 pd=132.64 ps=137.28
+* rw is five 300 ohm ladder units, so one ladder step is 0.42 nUT
+xrw1 sw sw1 vss sky130_fd_pr__res_high_po w=2.85 l=1.375
+xrw2 sw1 sw2 vss sky130_fd_pr__res_high_po w=2.85 l=1.375
+xrw3 sw2 sw3 vss sky130_fd_pr__res_high_po w=2.85 l=1.375
+xrw4 sw3 sw4 vss sky130_fd_pr__res_high_po w=2.85 l=1.375
+xrw5 sw4 vss vss sky130_fd_pr__res_high_po w=2.85 l=1.375
+
+* power-down clamps on nmos gates and bias nodes
+xkref nref pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkvbf vbf pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkg1r g1r pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkvg1 vg1 pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkvg2 vg2 pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkg2 g2 pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkvcr vcr pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkvcas vcas pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkna na pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* pull-up on the pmos mirror gate
+xupref pref pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* wire-load estimates
+cw_vg1 vg1 vss 20f
+cw_g2 g2 vss 10f
+cw_vcas vcas vss 10f
+cw_vbf vbf vss 10f
+* the bypass capacitors have their bottom plates on vss, so they need no plate estimate
+
+.ends kisbal_bias
