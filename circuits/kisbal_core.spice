@@ -1,6 +1,6 @@
 * kisbal_core: CG-CS balun with derivative-superposition auxiliary, cascode and output followers
 
-.subckt kisbal_core rf_in vg1 g2 g3 vcas vbf pd pd_b outp outn vdd vss
+.subckt kisbal_core rf_in vg1 g2 g3 vcas vbf pd outp outn vdd vss
 
 * common-gate input
 * 24 unit fingers of 4 um: gm1 + gmb1 near 25 mS at 2.5 mA sets Re Zin near 45 ohm
