@@ -8,7 +8,8 @@ vdrv vdrv 0 {vdd}
 vsrc src 0 dc 0 ac 1
 rsrc src port 50
 xbench port rf_in outp outn vdd vdrv 0 board_enabled
-xchoke rf_in 0 board_choke
+.param dcr=31.4
+xchoke rf_in 0 board_choke dcr={dcr}
 
 .control
 set num_threads=1

@@ -7,18 +7,14 @@ cblock port rf_in 100p
 cpad rf_in vss 150f
 .ends board_input
 
-* choke with all its loss in series: q of 8 at 1 GHz, 31.4 ohm at dc for 40 nH
-.subckt board_choke rf_in vss
+* choke of 40 nH with a q of 8 at 1 GHz (31.4 ohm of loss there); dcr sets how much of it is
+* dc resistance, and the rest sits across the inductor
+.subckt board_choke rf_in vss dcr=31.4
 lchoke rf_in mid 40n
-rloss mid vss 31.4
+rdc mid vss {dcr}
+* (2 pi 1 GHz x 40 nH)^2 = 63165 ohm^2
+rac rf_in mid {dcr < 31.3 ? 63165/(31.4 - dcr) : 1e12}
 .ends board_choke
-
-* choke with the same q of 8 at 1 GHz but 1 ohm at dc, the rest of its loss in parallel
-.subckt board_choke_lowdcr rf_in vss
-lchoke rf_in mid 40n
-rdc mid vss 1
-rac rf_in mid 2011
-.ends board_choke_lowdcr
 
 * mixer input
 .subckt board_load out vss

@@ -22,7 +22,8 @@ xdt0 0 trim0 vdrv 0 board_driver
 vsrc src 0 dc 0 sin(0 6.325m 1e9 {tone_start})
 rsrc src port 50
 xinput port rf_in 0 board_input
-xchoke rf_in 0 board_choke
+.param dcr=31.4
+xchoke rf_in 0 board_choke dcr={dcr}
 xiref iref vdrv 0 board_iref
 xdut rf_in iref clk en trim2 trim1 trim0 outp outn ready vdd 0 kisbal
 xloadp outp 0 board_load
@@ -34,7 +35,7 @@ vddref vddref 0 {vdd}
 vsrcref srcref 0 0
 rsrcref srcref portref 50
 xref portref rfref outpref outnref vddref vddref 0 board_enabled code=4
-xchokeref rfref 0 board_choke
+xchokeref rfref 0 board_choke dcr={dcr}
 
 .control
 set num_threads=1

@@ -6,7 +6,7 @@ kisbal gm3: summed third-order transconductance of M2 and M3 against the M3 gate
 .param code=4
 .csparam run_code={code}
 
-* operating point of the enabled cells
+* enabled cells for the bias
 vdd vdd 0 {vdd}
 vdrv vdrv 0 {vdd}
 vsrc src 0 dc 0 ac 1
@@ -14,13 +14,14 @@ rsrc src port 50
 xbench port rf_in outp outn vdd vdrv 0 board_enabled code={code}
 xchoke rf_in 0 board_choke
 
-* common-source pair alone, on the copied bias
+* common-source pair on the copied bias
 vddm vddm 0 {vdd}
 vdelta delta 0 0
-vg3 g3set 0 0.65
-bg2 g2m 0 v=v(xbench.xdut.g2)+v(delta)
-bg3 g3m 0 v=v(g3set)+v(delta)
-ecas vcasm 0 xbench.xdut.vcas 0 1
+vg2 g2set 0 0
+vg3 g3set 0 0
+vcas vcasm 0 0
+eg2 g2m g2set delta 0 1
+eg3 g3m g3set delta 0 1
 xpair 0 0 g2m g3m vcasm 0 0 outpm outnm vddm 0 kisbal_core
 rloadp outpm sensep 2k
 rloadn outnm sensen 2k
@@ -29,14 +30,41 @@ vsensen sensen 0 0
 
 .control
 set num_threads=1
-op
-print v(xbench.xdut.g2) v(xbench.xdut.g3) v(xbench.xdut.vcas) v(xbench.xdut.xcore.cx) v(xpair.cx)
-print v(xbench.xdut.lad) v(xbench.xdut.xtrim.t1) v(xbench.xdut.xtrim.t7)
-print i(vddm) i(vsensep) i(vsensen)
-dc vdelta -0.05 0.05 0.001 vg3 0.5 0.85 0.005
-let ipair = -i(vddm) - i(vsensep) - i(vsensen)
 set wr_singlescale
 set wr_vecnames
-wrdata gm3.dat v(g3set) ipair
+
+op
+let code = run_code
+let g2 = v(xbench.xdut.g2)
+let g3 = v(xbench.xdut.g3)
+let cas = v(xbench.xdut.vcas)
+let t0 = v(xbench.xdut.lad)
+let t1 = v(xbench.xdut.xtrim.t1)
+let t2 = v(xbench.xdut.xtrim.t2)
+let t3 = v(xbench.xdut.xtrim.t3)
+let t4 = v(xbench.xdut.xtrim.t4)
+let t5 = v(xbench.xdut.xtrim.t5)
+let t6 = v(xbench.xdut.xtrim.t6)
+let t7 = v(xbench.xdut.xtrim.t7)
+let low = t0 - 0.1
+let high = t7 + 0.1
+print code g2 g3 cas t0 t7
+wrdata gm3_bias.dat code g2 g3 t0 t1 t2 t3 t4 t5 t6 t7
+
+* the pair is driven from constant sources: gate voltages that follow the enabled cells
+* through controlled sources cost a gmin stepping at every point of the sweep
+alter vg2 dc = $&g2
+alter vcas dc = $&cas
+
+dc vdelta -0.04 0.04 0.001 vg3 $&low $&high 0.005
+let gate3 = v(g3set)
+let ipair = -i(vddm) - i(vsensep) - i(vsensen)
+wrdata gm3.dat gate3 ipair
+
+ac lin 1 1e9 1e9
+let k2 = mag(v(xbench.xdut.g2) / v(rf_in))
+let k3 = mag(v(xbench.xdut.g3) / v(rf_in))
+print k2 k3
+wrdata gm3_k.dat k2 k3
 .endc
 .end

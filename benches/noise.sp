@@ -10,7 +10,8 @@ vsrc src 0 dc 0 ac 1
 * temperature on this resistor gives it the wrong noise temperature
 rsrc src port 50 noisy=0
 xbench port rf_in outp outn vdd vdrv 0 board_enabled
-xchoke rf_in 0 board_choke
+.param dcr=31.4
+xchoke rf_in 0 board_choke dcr={dcr}
 
 .control
 set num_threads=1

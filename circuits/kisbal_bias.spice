@@ -2,18 +2,23 @@
 
 .subckt kisbal_bias iref rf_in vg1 g2 vcas vbf itop lad pre pd pd_b vdd vss
 
-* reference diode behind a series switch; the switch opens on pd so the pin rises to the
-* source's rail instead of sinking 100 uA into the clamp
-xmsref iref pd_b nref vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* reference diode with a footer switch; the footer opens on pd, so the pin rises to the
+* source's rail instead of sinking 100 uA, and the foot is pulled to vdd so nothing floats
 * 8 um at 100 uA, 1/12 of a follower tail
-xmnref nref nref vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xmnref iref iref foot vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* 20 um: about 4 mV at 100 uA with vdd on the gate, also at 1.62 V
+xmfoot foot pd_b vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+xupfoot foot pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * tail bias through a low-pass, so the reference noise is not multiplied into the tails
-xrvbf nref vbf vss sky130_fd_pr__res_high_po w=0.69 l=20.2
+xrvbf iref vbf vss sky130_fd_pr__res_high_po w=0.69 l=20.2
 xcvbf vbf vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
 * pmos mirror, 50 uA reference; 10 um per 12.5 uA keeps vsg near 1.1 V for headroom at 1.62 V
-xmnp pref nref vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* the nmos side has a footer half the size of the diode's, so both drop the same
+xmnp pref iref footp vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmfootp footp pd_b vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=11.16 ps=21.16
+xupfootp footp pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpref pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=6.96 pd=41.16 ps=50.16
 * about 100 uA into the m1 replica and 150 uA into the m2 replica; each is one unit finger,
 * and the ratios were set at tt against the replicas' lower vds and higher source-body bias
@@ -60,9 +65,8 @@ xrw3 sw2 sw3 vss sky130_fd_pr__res_high_po w=2.85 l=1.375
 xrw4 sw3 sw4 vss sky130_fd_pr__res_high_po w=2.85 l=1.375
 xrw5 sw4 vss vss sky130_fd_pr__res_high_po w=2.85 l=1.375
 
-* power-down clamps on nmos gates and bias nodes
-xkref nref pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xkvbf vbf pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* power-down clamps on bias nodes; iref and vbf are left at the pin's rail, where the tails
+* hold the outputs low while the drain switches are open
 xkg1r g1r pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xkvg1 vg1 pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xkvg2 vg2 pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

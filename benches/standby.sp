@@ -1,0 +1,40 @@
+kisbal standby: power-down current and node levels with the clock running
+
+.include circuits/kisbal.spice
+.include benches/board.spice
+
+* supplies ramp with en low, and en stays low
+vdd vdd 0 pwl(0 0 200n {vdd})
+vdrv vdrv 0 pwl(0 0 200n {vdd})
+vclk clkin 0 pulse(0 {vdd} 0 0.5n 0.5n 15.125n 31.25n)
+xdclk clkin clk vdrv 0 board_driver
+xden 0 en vdrv 0 board_driver
+xdt2 vdrv trim2 vdrv 0 board_driver
+xdt1 0 trim1 vdrv 0 board_driver
+xdt0 0 trim0 vdrv 0 board_driver
+
+vsrc src 0 dc 0
+rsrc src port 50
+xinput port rf_in 0 board_input
+.param dcr=31.4
+xchoke rf_in 0 board_choke dcr={dcr}
+* the reference current is measured too, since a macro that sinks it in power-down costs
+* the radio the same as supply current
+viref irefin iref 0
+xiref irefin vdrv 0 board_iref
+xdut rf_in iref clk en trim2 trim1 trim0 outp outn ready vdd 0 kisbal
+xloadp outp 0 board_load
+xloadn outn 0 board_load
+
+.control
+set num_threads=1
+tran 10p 2u 1.5u 0.2n
+meas tran idd_avg avg i(vdd) from=1.5u to=2u
+meas tran iref_avg avg i(viref) from=1.5u to=2u
+let idd_ua = (-idd_avg + iref_avg)*1e6
+echo "idd_ua = $&idd_ua"
+set wr_singlescale
+set wr_vecnames
+wrdata standby.dat all
+.endc
+.end
