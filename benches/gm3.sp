@@ -51,20 +51,21 @@ let high = t7 + 0.1
 print code g2 g3 cas t0 t7
 wrdata gm3_bias.dat code g2 g3 t0 t1 t2 t3 t4 t5 t6 t7
 
-* the pair is driven from constant sources: gate voltages that follow the enabled cells
-* through controlled sources cost a gmin stepping at every point of the sweep
-alter vg2 dc = $&g2
-alter vcas dc = $&cas
-
-dc vdelta -0.04 0.04 0.001 vg3 $&low $&high 0.005
-let gate3 = v(g3set)
-let ipair = -i(vddm) - i(vsensep) - i(vsensen)
-wrdata gm3.dat gate3 ipair
-
 ac lin 1 1e9 1e9
 let k2 = mag(v(xbench.xdut.g2) / v(rf_in))
 let k3 = mag(v(xbench.xdut.g3) / v(rf_in))
 print k2 k3
 wrdata gm3_k.dat k2 k3
+
+* the enabled cells are switched off for the sweep, as their bias is copied by now: left on,
+* they fail to converge from the previous point at ff_cold and cost a gmin stepping at every point
+alter vg2 dc = $&op1.g2
+alter vcas dc = $&op1.cas
+alter vdd dc = 0
+alter vdrv dc = 0
+dc vdelta -0.02 0.02 0.001 vg3 $&op1.low $&op1.high 0.005
+let gate3 = v(g3set)
+let ipair = -i(vddm) - i(vsensep) - i(vsensen)
+wrdata gm3.dat gate3 ipair
 .endc
 .end

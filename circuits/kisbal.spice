@@ -3,7 +3,7 @@
 .subckt kisbal_analog rf_in iref trim2 trim1 trim0 pd pd_b pre outp outn vdd vss
 xcore rf_in vg1 g2 g3 vcas vbf pd outp outn vdd vss kisbal_core
 xbias iref rf_in vg1 g2 vcas vbf itop lad pre pd pd_b vdd vss kisbal_bias
-xtrim trim2 trim1 trim0 itop lad g3 pre pd vdd vss kisbal_trim
+xtrim trim2 trim1 trim0 itop lad vcas g3 pre pd vdd vss kisbal_trim
 
 * wire-load estimates of the nets between cells
 cw_pd pd vss 15f

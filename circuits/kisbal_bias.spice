@@ -20,13 +20,13 @@ xmnp pref iref footp vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.
 xmfootp footp pd_b vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=11.16 ps=21.16
 xupfootp footp pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpref pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=6.96 pd=41.16 ps=50.16
-* about 100 uA into the m1 replica and 150 uA into the m2 replica; each is one unit finger,
+* about 100 uA into the m1 replica and 120 uA into the m2 replica; each is one unit finger,
 * and the ratios were set at tt against the replicas' lower vds and higher source-body bias
 xmp1 g1r pref vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 nf=5 ad=8.7 as=8.7 pd=61.74 ps=61.74
-xmp2 vg2 pref vdd vdd sky130_fd_pr__pfet_01v8 w=132 l=0.5 nf=12 ad=19.14 as=22.33 pd=135.48 ps=158.06
+xmp2 vg2 pref vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=0.5 nf=10 ad=14.5 as=17.4 pd=104.0 ps=124.8
 xmpc vcr pref vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=6.96 pd=41.16 ps=50.16
 * the m2 replica's current plus the 50 uA that the ladder takes from the trim replica
-xmpt itop pref vdd vdd sky130_fd_pr__pfet_01v8 w=176 l=0.5 nf=16 ad=25.52 as=28.71 pd=180.64 ps=203.22
+xmpt itop pref vdd vdd sky130_fd_pr__pfet_01v8 w=144 l=0.5 nf=12 ad=20.88 as=24.36 pd=146.96 ps=171.32
 xmpw na pref vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * m1 replica referred to rf_in, so the choke's dc resistance drops out of m1's current
@@ -39,8 +39,10 @@ xrvf x1 vg1 vss sky130_fd_pr__res_high_po w=1.41 l=3.3
 * bypass at the m1 gate
 xcvg1 vg1 vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
-* m2 replica, one unit finger (1/50 of m2), and rb2 to the ac-coupled gate
-xm2r vg2 vg2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* m2 replica, one unit finger (1/50 of m2) under a replica of mc (4.8 um, mc/50), so its vds
+* matches the 0.36 V of m2 rather than its own vgs; then rb2 to the ac-coupled gate
+xm2c vg2 vcas c2r vss sky130_fd_pr__nfet_01v8 w=4.8 l=0.15 ad=1.392 as=1.392 pd=10.18 ps=10.18
+xm2r c2r vg2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrb2 vg2 g2 vss sky130_fd_pr__res_high_po w=0.69 l=20.2
 * precharge shorts rb2 while pre is high
 xmpren vg2 pre g2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -1,9 +1,10 @@
 * kisbal_trim: m3 gate bias from a ptat ladder under an m2 replica, picked by trim[2:0]
 
-.subckt kisbal_trim trim2 trim1 trim0 itop lad g3 pre pd vdd vss
+.subckt kisbal_trim trim2 trim1 trim0 itop lad vcas g3 pre pd vdd vss
 
-* m2 replica, one unit finger fed as in the bias cell; itop brings 50 uA more for the ladder
-xm2t itop itop vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* m2 replica with its cascode, as in the bias cell; itop brings 50 uA more for the ladder
+xm2tc itop vcas c2t vss sky130_fd_pr__nfet_01v8 w=4.8 l=0.15 ad=1.392 as=1.392 pd=10.18 ps=10.18
+xm2t c2t itop vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ladder of 300 ohm res_high_po units: eleven for the offset to tap 7, one per step below
 xro1 itop ro1 vss sky130_fd_pr__res_high_po w=2.85 l=1.375

@@ -442,3 +442,19 @@ def test_standby_second_sweep_fails(tmp_path, capsys):
     lines = (CASES / "standby" / "standby.dat").read_text().splitlines()
     (tmp_path / "standby.dat").write_text("\n".join(lines + [""] + lines[1:]) + "\n")
     fails(["standby", "--dir", str(tmp_path), "--include", "x"], capsys, "decreases")
+
+
+def test_function_slow_drift_fails_against_settled_reference():
+    # a bias node with a 1 us time constant, 10% off at enable: the mean of the last
+    # 300 ns before the tone would sit within 2% of the drop at ready, yet the drop is
+    # still about 8% off the settled value there, so the margin must be negative
+    columns, marks = function_case()
+    time = columns["time"]
+    drift = 1 - 0.1 * np.exp(-np.clip(time - T_EN, 0, None) / (1000 * NS))
+    columns["dropp"] = REF_P * drift
+    window = (time > TONE_START - 300 * NS) & (time < TONE_START)
+    at_ready = REF_P * (1 - 0.1 * math.exp(-(T_READY - T_EN) / (1000 * NS)))
+    assert abs(at_ready / columns["dropp"][window].mean() - 1) < 0.02
+    result = figures.function_figures(columns, marks)
+    assert result["ready_margin_ns"] == pytest.approx((T_READY - TONE_START) / NS, abs=1e-6)
+    assert result["ready_margin_ns"] < 0

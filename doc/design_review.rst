@@ -1,0 +1,109 @@
+Design review
+=============
+
+The plan was reviewed twice before and during the first circuit. Each finding below gives the failing case, its severity, the fix and the bench, row or test that covers it. Rows named here are rows of the sign-off configuration (signoff/kisbal.toml). A finding whose part is not built yet stays on the pending list (signoff/pending).
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR1
+     - In power-down R1 and R2 pull the follower gates to VDD while the outputs are clamped, so each follower drives tens of mA into its clamp.
+     - high
+     - A PMOS switch in each follower drain, open on PD.
+     - standby bench at every corner, rows standby_current and standby_floating_nodes
+   * - DR2
+     - Yosys's write_spice orders pins from the Liberty and drops the supplies, so the transistor-level sequencer is rejected or miswired.
+     - high
+     - scripts/seq_spice.py writes each instance by pin name in the kit's .subckt order with tied supplies and conb constants.
+     - tests/test_seq_spice.py (flip-flop and gate pin orders, garbled and missing netlists), function bench at tt
+   * - DR3
+     - With CLK running in power-down every clocked flip-flop costs about 0.9 uA at ff, 6.5 to 9.3 uA in all.
+     - medium
+     - Only the two synchroniser flip-flops see CLK; the rest sit behind sky130_fd_sc_hd__dlclkp_1, enabled while READY is low.
+     - standby bench with CLK running at ff_hot and ff_cold
+   * - DR4
+     - VDD ramping with EN high can start the state machine in ON with the bias at 0 V.
+     - high
+     - EN must be low while VDD ramps (datasheet, power-up). The transient benches ramp VDD with EN low.
+     - function and standby benches start from the ramp
+   * - DR5
+     - PMOS mirror gates held only by leakage rest about 0.2 V below VDD in power-down.
+     - medium
+     - A PMOS pull-up on PD_B on the PMOS mirror gate.
+     - row standby_floating_nodes at every corner
+   * - DR6
+     - The input budget left out the Miller capacitance of M2, so S11 at ss_hot was -6.6 to -7.1 dB.
+     - high
+     - M2 and M3 share the cascode MC, and the input budget counts every branch.
+     - row s11 at every corner
+   * - DR7
+     - The test tone swings the R1 drop by about 3%, so a settling search that runs into the tone always fails.
+     - high
+     - The search ends where the tone starts.
+     - tests/test_figures.py, function bench
+   * - DR8
+     - An instance temperature on the source resistor makes it noisy at 317 K, so NF reads 0.2 to 0.4 dB low.
+     - medium
+     - The source is noiseless and its 290 K noise is added in the deck.
+     - noise_check bench at tt and ff_hot, row noise_figure_method (a matched 3 dB pad at 290 K reads 3.01 dB)
+   * - DR9
+     - Trim steps of 40 mV leave up to 55% of the gm3 of M2 after trim at ss_cold.
+     - medium
+     - Steps of 0.42 nUT from a PTAT ladder current (a Widlar pair) through res_high_po units.
+     - gm3 bench at every corner (nearest code held within 1 to 6)
+   * - DR10
+     - S11 taken after the DC block reads the block as part of the load.
+     - medium
+     - S11 is taken at the port node ahead of the block.
+     - s11_check bench, rows s11_method_matched and s11_method_double
+   * - DR11
+     - Unequal gains of the two paths by design leave under 1 dB of margin on the 2.5 dB imbalance.
+     - medium
+     - (gm1 + gmb1) R1 = gm2 k R2, with R1 of four and R2 of seven resistor units.
+     - rows gain_imbalance and phase_imbalance at every corner, and their 20-sample mismatch rows
+
+Second review
+-------------
+
+The second review read the plan and the specification again and worked four cases by hand. Each was then run on the first circuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - RC1
+     - The M1 replica subtracted a scaled copy of the choke's drop, so a choke with a Q of 8 but 1 ohm at DC would give M1 about 1.9 mA more current and 24.8 mW at tt.
+     - high
+     - The M1 replica is referred to RF_IN: its source returns to RF_IN through 1 kohm and an equal resistor in its drain takes the same drop off VG1, so VG1 - V(RF_IN) equals the replica's Vgs. With the 1 ohm choke M1 moves from 2.46 to 2.56 mA at tt (ac bench operating point).
+     - rows gain_low_dcr and s11_low_dcr at every corner and power_low_dcr at tt (the choke of board.spice with dcr = 1)
+   * - RC2
+     - No binding row judges the extracted core, so a layout that adds 100 fF at DP could pass while the phase imbalance reaches 17 degrees.
+     - high
+     - A configuration of kind analog for kisbal_core runs ac, noise, function and standby on the top level with the extracted core, at every corner and to the same limits.
+     - not built yet: the core is not drawn; listed on the pending list
+   * - RC3
+     - IREF feeds the NMOS diode directly, so the PD clamp on the mirror gate sinks the 100 uA reference in power-down, which the standby bench did not count.
+     - high
+     - A footer switch under the reference diode opens on PD and the pin rises to the source's rail. The bench source is a PMOS mirror with real compliance, and idd_ua adds the IREF pin current.
+     - row standby_current at every corner
+   * - RC4
+     - A bias node drifting with a 1 us time constant passes the READY check, because the final value was the mean of a window that drifts too.
+     - medium
+     - The final drops come from a second copy of the analog cells in the function deck, enabled from a DC operating point at the same corner and code.
+     - tests/test_figures.py (a 1 us drift gives a negative margin), row ready_after_settling
+
+The power-down table of the plan changed with RC3: IREF and VBF now rest at the pin's rail rather than at VSS, and the foot nodes under the reference and its mirror are pulled to VDD.
