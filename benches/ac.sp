@@ -14,7 +14,7 @@ xchoke rf_in 0 board_choke dcr={dcr}
 .control
 set num_threads=1
 op
-print v(rf_in) v(xbench.xdut.xcore.dp) v(xbench.xdut.xcore.dn) v(outp) v(outn) i(vdd) v(xbench.xdut.g3) v(xbench.xdut.g2) v(xbench.xdut.vg1) v(xbench.xdut.vcas) v(xbench.xdut.xcore.cx)
+print v(rf_in) v(xbench.xdut.xcore.dp) v(xbench.xdut.xcore.dn) v(outp) v(outn) i(vdd) v(xbench.xdut.xcore.fdp) v(xbench.xdut.xcore.fdn) v(xbench.xdut.vbf) v(xbench.xdut.xcore.cx) v(xbench.xdut.vcas)
 ac lin 55 0.3e9 3e9
 let src = v(src)
 let port = v(port)

@@ -14,7 +14,8 @@ rsrc src port 50
 xbench port rf_in outp outn vdd vdrv 0 board_enabled code={code}
 xchoke rf_in 0 board_choke
 
-* common-source pair on the copied bias
+* common-source pair on the copied bias, with M1 and the follower tails off
+* the follower load currents are taken out of the supply current, which leaves that of M2 and M3
 vddm vddm 0 {vdd}
 vdelta delta 0 0
 vg2 g2set 0 0
@@ -48,19 +49,22 @@ let t6 = v(xbench.xdut.xtrim.t6)
 let t7 = v(xbench.xdut.xtrim.t7)
 let low = t0 - 0.1
 let high = t7 + 0.1
-print code g2 g3 cas t0 t7
 wrdata gm3_bias.dat code g2 g3 t0 t1 t2 t3 t4 t5 t6 t7
 
+* coupling from rf_in to the gates
 ac lin 1 1e9 1e9
 let k2 = mag(v(xbench.xdut.g2) / v(rf_in))
 let k3 = mag(v(xbench.xdut.g3) / v(rf_in))
-print k2 k3
+let ratio = k3 / k2
 wrdata gm3_k.dat k2 k3
 
-* the enabled cells are switched off for the sweep, as their bias is copied by now: left on,
-* they fail to converge from the previous point at ff_cold and cost a gmin stepping at every point
+* the M3 gate steps by k3/k2 of the M2 gate step, as it does from rf_in
+alter eg3 gain = $&ratio
 alter vg2 dc = $&op1.g2
 alter vcas dc = $&op1.cas
+
+* switch the enabled cells off for the sweep, as their bias is copied by now. Left on, they do
+* not converge from the previous point at ff_cold and cost a gmin stepping at every point.
 alter vdd dc = 0
 alter vdrv dc = 0
 dc vdelta -0.02 0.02 0.001 vg3 $&op1.low $&op1.high 0.005

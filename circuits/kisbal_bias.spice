@@ -4,8 +4,8 @@
 
 * reference diode with a footer switch; the footer opens on pd, so the pin rises to the
 * source's rail instead of sinking 100 uA, and the foot is pulled to vdd so nothing floats
-* 8 um at 100 uA, 1/12 of a follower tail
-xmnref iref iref foot vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* 8 um at 100 uA, 1/13 of a follower tail
+xmnref iref iref foot vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 * 20 um: about 4 mV at 100 uA with vdd on the gate, also at 1.62 V
 xmfoot foot pd_b vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 xupfoot foot pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -16,17 +16,17 @@ xcvbf vbf vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
 * pmos mirror, 50 uA reference; 10 um per 12.5 uA keeps vsg near 1.1 V for headroom at 1.62 V
 * the nmos side has a footer half the size of the diode's, so both drop the same
-xmnp pref iref footp vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmnp pref iref footp vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmfootp footp pd_b vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=11.16 ps=21.16
 xupfootp footp pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpref pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=6.96 pd=41.16 ps=50.16
-* about 100 uA into the m1 replica and 120 uA into the m2 replica; each is one unit finger,
+* about 90 uA into the m1 replica and 55 uA into the m2 replica; each is one unit finger,
 * and the ratios were set at tt against the replicas' lower vds and higher source-body bias
-xmp1 g1r pref vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 nf=5 ad=8.7 as=8.7 pd=61.74 ps=61.74
-xmp2 vg2 pref vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=0.5 nf=10 ad=14.5 as=17.4 pd=104.0 ps=124.8
+xmp1 g1r pref vdd vdd sky130_fd_pr__pfet_01v8 w=42 l=0.5 nf=5 ad=7.308 as=7.308 pd=52.14 ps=52.14
+xmp2 vg2 pref vdd vdd sky130_fd_pr__pfet_01v8 w=44 l=0.5 nf=4 ad=6.38 as=7.656 pd=45.16 ps=54.16
 xmpc vcr pref vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=6.96 pd=41.16 ps=50.16
 * the m2 replica's current plus the 50 uA that the ladder takes from the trim replica
-xmpt itop pref vdd vdd sky130_fd_pr__pfet_01v8 w=144 l=0.5 nf=12 ad=20.88 as=24.36 pd=146.96 ps=171.32
+xmpt itop pref vdd vdd sky130_fd_pr__pfet_01v8 w=86 l=0.5 nf=8 ad=12.47 as=15.587 pd=88.32 ps=110.2
 xmpw na pref vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * m1 replica referred to rf_in, so the choke's dc resistance drops out of m1's current
@@ -39,9 +39,9 @@ xrvf x1 vg1 vss sky130_fd_pr__res_high_po w=1.41 l=3.3
 * bypass at the m1 gate
 xcvg1 vg1 vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
-* m2 replica, one unit finger (1/50 of m2) under a replica of mc (4.8 um, mc/50), so its vds
-* matches the 0.36 V of m2 rather than its own vgs; then rb2 to the ac-coupled gate
-xm2c vg2 vcas c2r vss sky130_fd_pr__nfet_01v8 w=4.8 l=0.15 ad=1.392 as=1.392 pd=10.18 ps=10.18
+* m2 replica, one unit finger (1/100 of m2) under one finger of mc, so its vds matches the
+* 0.45 V of m2 rather than its own vgs; then rb2 to the ac-coupled gate
+xm2c vg2 vcas c2r vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm2r c2r vg2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrb2 vg2 g2 vss sky130_fd_pr__res_high_po w=0.69 l=20.2
 * precharge shorts rb2 while pre is high
@@ -50,9 +50,9 @@ xmprep vg2 pre_b g2 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 
 xmprei pre_b pre vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmprej pre_b pre vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* cascode gate: mc replica at 50 uA over a resistor that sets cx near 0.37 V
-xmcr vcr vcr scr vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrcas scr vss vss sky130_fd_pr__res_high_po w=0.69 l=14.6
+* cascode gate: one finger of mc at 50 uA over a resistor that sets cx near 0.45 V
+xmcr vcr vcr scr vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrcas scr vss vss sky130_fd_pr__res_high_po w=0.69 l=20.1
 xrvcas vcr vcas vss sky130_fd_pr__res_high_po w=0.69 l=5
 xcvcas vcas vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
@@ -60,12 +60,13 @@ xcvcas vcas vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 * so 50 uA x rw = nUT ln 8 (about 75 mV at tt); mb's drain is the ladder bottom
 xma na na vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmb lad na sw vss sky130_fd_pr__nfet_01v8 w=128 l=1 nf=32 ad=18.56 as=19.14 pd=132.64 ps=137.28
-* rw is five 300 ohm ladder units, so one ladder step is 0.42 nUT
+* rw is six 300 ohm ladder units, so one ladder step is 0.35 nUT (about 16 mV at tt)
 xrw1 sw sw1 vss sky130_fd_pr__res_high_po w=2.85 l=1.375
 xrw2 sw1 sw2 vss sky130_fd_pr__res_high_po w=2.85 l=1.375
 xrw3 sw2 sw3 vss sky130_fd_pr__res_high_po w=2.85 l=1.375
 xrw4 sw3 sw4 vss sky130_fd_pr__res_high_po w=2.85 l=1.375
-xrw5 sw4 vss vss sky130_fd_pr__res_high_po w=2.85 l=1.375
+xrw5 sw4 sw5 vss sky130_fd_pr__res_high_po w=2.85 l=1.375
+xrw6 sw5 vss vss sky130_fd_pr__res_high_po w=2.85 l=1.375
 
 * power-down clamps on bias nodes; iref and vbf are left at the pin's rail, where the tails
 * hold the outputs low while the drain switches are open

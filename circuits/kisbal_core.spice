@@ -3,24 +3,26 @@
 .subckt kisbal_core rf_in vg1 g2 g3 vcas vbf pd outp outn vdd vss
 
 * common-gate input
-* 24 unit fingers of 4 um: gm1 + gmb1 near 25 mS at 2.5 mA sets Re Zin near 45 ohm
+* 24 unit fingers of 4 um: gm1 + gmb1 near 23 mS at 2.1 mA sets Re Zin near 45 ohm
 xm1 dp vg1 rf_in vss sky130_fd_pr__nfet_01v8 w=96 l=0.15 nf=24 ad=13.92 as=15.08 pd=102.96 ps=111.54
 
 * common-source pair on one cascode
-* 50 unit fingers: gm2 near 55 mS at 5.8 mA with gm3 still negative (gm/Id near 9)
-xm2 cx g2 vss vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=50 ad=29.0 as=30.16 pd=214.5 ps=223.08
-* 40 unit fingers below threshold: its positive gm3 reaches the -165 mA/V3 of M2 near 0.66 V
+* 100 unit fingers near gm/Id of 11: gm2 near 55 mS at 5.3 mA with a small negative gm3, which
+* costs less current than the same gm at a higher overdrive
+xm2 cx g2 vss vss sky130_fd_pr__nfet_01v8 w=400 l=0.15 nf=100 ad=58.0 as=59.16 pd=429.0 ps=437.58
+* 40 unit fingers below threshold: their positive gm3 nulls that of M2 near 0.64 V at tt
 xm3 cx g3 vss vss sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=40 ad=23.2 as=24.36 pd=171.6 ps=180.18
-* 60 fingers: low Vgs at 6 mA keeps cx 0.3 V above the saturation of M2
-xmc dn vcas cx vss sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=60 ad=34.8 as=35.96 pd=257.4 ps=265.98
+* 100 fingers with cx near 0.45 V: the cascode node moves little with the current, and a moving
+* cx adds to the negative gm3 of M2
+xmc dn vcas cx vss sky130_fd_pr__nfet_01v8 w=400 l=0.15 nf=100 ad=58.0 as=59.16 pd=429.0 ps=437.58
 
 * ac coupling to the common-source gates
-* about 4 pF passes 85% of the input to g2; bottom plates on the gate side
-xcc2 rf_in g2 sky130_fd_pr__cap_mim_m3_1 w=44 l=44
+* 5 pF passes about 90% of the input to g2; bottom plates on the gate side
+xcc2 rf_in g2 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xcc3 rf_in g3 sky130_fd_pr__cap_mim_m3_1 w=36 l=36
 
-* loads from one 628 ohm res_high_po unit, interdigitated: r1 four units (157 ohm), r2 seven (90 ohm)
-* so that (gm1 + gmb1) r1 = gm2 k r2
+* loads from one 628 ohm res_high_po unit, interdigitated: r1 four units (157 ohm), r2 nine
+* (70 ohm), so that (gm1 + gmb1) r1 = gm2 k r2
 xr1a vdd dp vss sky130_fd_pr__res_high_po w=2.85 l=4.25
 xr1b vdd dp vss sky130_fd_pr__res_high_po w=2.85 l=4.25
 xr1c vdd dp vss sky130_fd_pr__res_high_po w=2.85 l=4.25
@@ -32,21 +34,24 @@ xr2d vdd dn vss sky130_fd_pr__res_high_po w=2.85 l=4.25
 xr2e vdd dn vss sky130_fd_pr__res_high_po w=2.85 l=4.25
 xr2f vdd dn vss sky130_fd_pr__res_high_po w=2.85 l=4.25
 xr2g vdd dn vss sky130_fd_pr__res_high_po w=2.85 l=4.25
+xr2h vdd dn vss sky130_fd_pr__res_high_po w=2.85 l=4.25
+xr2i vdd dn vss sky130_fd_pr__res_high_po w=2.85 l=4.25
 
 * output followers, body tied to source in an isolated p-well to save the body effect
-* 48 fingers near gm/Id of 13: 1/gm near 60 ohm at 1.2 mA, and low noise against the tail
-xmfp fdp dp outp outp sky130_fd_pr__nfet_01v8 w=192 l=0.15 nf=48 ad=27.84 as=29.0 pd=205.92 ps=214.5
-xmfn fdn dn outn outn sky130_fd_pr__nfet_01v8 w=192 l=0.15 nf=48 ad=27.84 as=29.0 pd=205.92 ps=214.5
+* 72 fingers below threshold: 1/gm near 50 ohm at 1.3 mA, and low noise against the tail
+xmfp fdp dp outp outp sky130_fd_pr__nfet_01v8 w=288 l=0.15 nf=72 ad=41.76 as=42.92 pd=308.88 ps=317.46
+xmfn fdn dn outn outn sky130_fd_pr__nfet_01v8 w=288 l=0.15 nf=72 ad=41.76 as=42.92 pd=308.88 ps=317.46
 
 * drain switches, open in power-down so the followers can't drive their clamps
-* 64 um: about 25 mV drop at 1.2 mA
-xmsp fdp pd vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.15 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22
-xmsn fdn pd vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.15 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22
+* 48 um at 0.18 um: about 0.15 V drop at 1.3 mA at ss_cold; at 0.15 um the kit's pfet leaks
+* about 5 uA here at ff_hot with vdd across it, at 0.18 um about 30 nA
+xmsp fdp pd vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.18 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06
+xmsn fdn pd vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.18 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06
 
-* follower tails, 12:1 from the 8 um reference diode on vbf; long and narrow, so their noise
-* current stays small against the follower gm
-xmtp outp vbf vss vss sky130_fd_pr__nfet_01v8 w=96 l=0.5 nf=24 ad=13.92 as=15.08 pd=102.96 ps=111.54
-xmtn outn vbf vss vss sky130_fd_pr__nfet_01v8 w=96 l=0.5 nf=24 ad=13.92 as=15.08 pd=102.96 ps=111.54
+* follower tails, 13:1 from the 8 um reference diode on vbf; 1 um long, so their noise current
+* stays small against the follower gm
+xmtp outp vbf vss vss sky130_fd_pr__nfet_01v8 w=104 l=1 nf=26 ad=15.08 as=16.24 pd=111.54 ps=120.12
+xmtn outn vbf vss vss sky130_fd_pr__nfet_01v8 w=104 l=1 nf=26 ad=15.08 as=16.24 pd=111.54 ps=120.12
 
 * power-down clamps
 xmop outp pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -66,7 +71,7 @@ cw_outn outn vss 20f
 cw_fdp fdp vss 10f
 cw_fdn fdn vss 10f
 * mim bottom plates, 2% of each capacitor
-cb_cc2 g2 vss 77f
+cb_cc2 g2 vss 100f
 cb_cc3 g3 vss 52f
 
 .ends kisbal_core

@@ -3,21 +3,17 @@
 .subckt kisbal_trim trim2 trim1 trim0 itop lad vcas g3 pre pd vdd vss
 
 * m2 replica with its cascode, as in the bias cell; itop brings 50 uA more for the ladder
-xm2tc itop vcas c2t vss sky130_fd_pr__nfet_01v8 w=4.8 l=0.15 ad=1.392 as=1.392 pd=10.18 ps=10.18
+xm2tc itop vcas c2t vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm2t c2t itop vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* ladder of 300 ohm res_high_po units: eleven for the offset to tap 7, one per step below
+* ladder of 300 ohm res_high_po units: six for the offset to tap 7, one per step below;
+* the offset puts the gm3 null of tt near code 4
 xro1 itop ro1 vss sky130_fd_pr__res_high_po w=2.85 l=1.375
 xro2 ro1 ro2 vss sky130_fd_pr__res_high_po w=2.85 l=1.375
 xro3 ro2 ro3 vss sky130_fd_pr__res_high_po w=2.85 l=1.375
 xro4 ro3 ro4 vss sky130_fd_pr__res_high_po w=2.85 l=1.375
 xro5 ro4 ro5 vss sky130_fd_pr__res_high_po w=2.85 l=1.375
-xro6 ro5 ro6 vss sky130_fd_pr__res_high_po w=2.85 l=1.375
-xro7 ro6 ro7 vss sky130_fd_pr__res_high_po w=2.85 l=1.375
-xro8 ro7 ro8 vss sky130_fd_pr__res_high_po w=2.85 l=1.375
-xro9 ro8 ro9 vss sky130_fd_pr__res_high_po w=2.85 l=1.375
-xro10 ro9 ro10 vss sky130_fd_pr__res_high_po w=2.85 l=1.375
-xro11 ro10 t7 vss sky130_fd_pr__res_high_po w=2.85 l=1.375
+xro6 ro5 t7 vss sky130_fd_pr__res_high_po w=2.85 l=1.375
 xrs7 t7 t6 vss sky130_fd_pr__res_high_po w=2.85 l=1.375
 xrs6 t6 t5 vss sky130_fd_pr__res_high_po w=2.85 l=1.375
 xrs5 t5 t4 vss sky130_fd_pr__res_high_po w=2.85 l=1.375
@@ -34,7 +30,7 @@ xit1p trim1_b trim1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 p
 xit2n trim2_b trim2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xit2p trim2_b trim2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* switch tree, tap index equals the code; the nmos carries the 0.6 to 0.8 V taps
+* switch tree, tap index equals the code; the nmos carries the 0.45 to 0.75 V taps
 xa0l lad trim0_b a0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xa0lp lad trim0 a0 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xa0h t1 trim0 a0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

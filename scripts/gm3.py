@@ -122,13 +122,18 @@ def sweep_coefficients(delta, gate3, current):
         check.append(taylor(delta[same], current[same], CHECK_WINDOW)[1])
     g1, g3 = np.array(g1), np.array(g3)
 
-    # both fits must agree, else the window, the step or the solver tolerance is too coarse
-    scale = float(np.median(np.abs(g3)))
-    worst = float(np.max(np.abs(g3 - np.array(check))))
-    if scale == 0 or worst > STABILITY * scale:
-        raise Gm3Error(f"unstable fit: the +-{WINDOW * 1e3:g} and +-{CHECK_WINDOW * 1e3:g} mV fits of gm3 differ by "
-                       f"{worst * 1e3:.4g} mA/V3, more than {STABILITY:.0%} of the median {scale * 1e3:.4g} mA/V3")
-    return biases, g1, g3, worst / scale
+    # both fits must agree, else the window, the step or the solver tolerance is too coarse;
+    # near a null the median magnitude stands in for the local one
+    scale = np.maximum(np.abs(g3), np.median(np.abs(g3)))
+    if not np.all(scale > 0):
+        raise Gm3Error("gm3 is zero at every M3 gate bias")
+    spread = np.abs(g3 - np.array(check)) / scale
+    worst = int(np.argmax(spread))
+    if spread[worst] > STABILITY:
+        raise Gm3Error(f"unstable fit at {biases[worst]:.4f} V: the +-{WINDOW * 1e3:g} and +-{CHECK_WINDOW * 1e3:g} mV "
+                       f"fits give gm3 of {g3[worst] * 1e3:.4g} and {check[worst] * 1e3:.4g} mA/V3, "
+                       f"more than {STABILITY:.0%} apart")
+    return biases, g1, g3, float(spread[worst])
 
 
 # null, code and iip3
@@ -151,6 +156,8 @@ def at_bias(biases, values, voltage, what):
     return float(np.interp(voltage, biases, values))
 
 
+# the pair's IIP3 from its Taylor coefficients, after "A Volterra Series Approach for the Design
+# of Low-Voltage CG-CS Active Baluns", Section II
 def iip3_dbm(g1, g3, k):
     """Available source power at the IIP3 of the pair, with its gates at k times rf_in."""
     if g3 == 0:
@@ -198,7 +205,7 @@ def run(folder):
     figures = {name: result[name] for name in ("gm3_sum_ma_v3", "null_vg3_v", "null_code", "iip3_null_dbm")}
     notes = [
         f"fit of degree {DEGREE} over +-{WINDOW * 1e3:g} mV; the +-{CHECK_WINDOW * 1e3:g} mV fit agrees "
-        f"within {result['spread']:.3%} of the median gm3",
+        f"within {result['spread']:.3%}",
         f"code {code} sets the M3 gate at {g3_bias:.4f} V; taps {taps[0]:.4f} to {taps[-1]:.4f} V",
         "nulls at " + " ".join(f"{voltage:.4f}" for voltage in result["crossings"]) + " V",
         f"at tap {result['null_code']}: gm {result['g1_null'] * 1e3:.4g} mS, gm3 {result['g3_null'] * 1e3:.4g} mA/V3, "
