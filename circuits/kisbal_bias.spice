@@ -56,8 +56,8 @@ xrcas scr vss vss sky130_fd_pr__res_high_po w=0.69 l=20.1
 xrvcas vcr vcas vss sky130_fd_pr__res_high_po w=0.69 l=5
 xcvcas vcas vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
-* ptat ladder current: widlar pair, 12.5 uA into ma and 50 uA out of mb at 32:1 in width,
-* so 50 uA x rw = nUT ln 8 (about 75 mV at tt); mb's drain is the ladder bottom
+* ptat ladder current: widlar pair at 32:1 in width with 12.5 uA into ma, so that
+* ib rw = nUT ln(32 x 12.5 uA / ib), near 80 mV at tt; mb's drain is the ladder bottom
 xma na na vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmb lad na sw vss sky130_fd_pr__nfet_01v8 w=128 l=1 nf=32 ad=18.56 as=19.14 pd=132.64 ps=137.28
 * rw is six 300 ohm ladder units, so one ladder step is 0.35 nUT (about 16 mV at tt)
