@@ -8,7 +8,7 @@ vdrv vdrv 0 {vdd}
 vsrc src 0 dc 0 ac 1
 rsrc src port 50
 xbench port rf_in outp outn vdd vdrv 0 board_enabled
-.param dcr=31.4
+.param dcr=19.6
 xchoke rf_in 0 board_choke dcr={dcr}
 
 .control

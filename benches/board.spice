@@ -7,13 +7,13 @@ cblock port rf_in 100p
 cpad rf_in vss 150f
 .ends board_input
 
-* choke of 40 nH with a q of 8 at 1 GHz (31.4 ohm of loss there); dcr sets how much of it is
+* choke of 25 nH with a q of 8 at 1 GHz (19.6 ohm of loss there); dcr sets how much of it is
 * dc resistance, and the rest sits across the inductor
-.subckt board_choke rf_in vss dcr=31.4
-lchoke rf_in mid 40n
+.subckt board_choke rf_in vss dcr=19.6
+lchoke rf_in mid 25n
 rdc mid vss {dcr}
-* (2 pi 1 GHz x 40 nH)^2 = 63165 ohm^2
-rac rf_in mid {dcr < 31.3 ? 63165/(31.4 - dcr) : 1e12}
+* (2 pi 1 GHz x 25 nH)^2 = 24674 ohm^2
+rac rf_in mid {dcr < 19.5 ? 24674/(19.63 - dcr) : 1e12}
 .ends board_choke
 
 * mixer input

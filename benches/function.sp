@@ -22,7 +22,7 @@ xdt0 0 trim0 vdrv 0 board_driver
 vsrc src 0 dc 0 sin(0 6.325m 1e9 {tone_start})
 rsrc src port 50
 xinput port rf_in 0 board_input
-.param dcr=31.4
+.param dcr=19.6
 xchoke rf_in 0 board_choke dcr={dcr}
 xiref iref vdrv 0 board_iref
 xdut rf_in iref clk en trim2 trim1 trim0 outp outn ready vdd 0 kisbal

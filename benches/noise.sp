@@ -10,7 +10,7 @@ vsrc src 0 dc 0 ac 1
 * temperature on this resistor gives it the wrong noise temperature
 rsrc src port 50 noisy=0
 xbench port rf_in outp outn vdd vdrv 0 board_enabled
-.param dcr=31.4
+.param dcr=19.6
 xchoke rf_in 0 board_choke dcr={dcr}
 
 .control

@@ -16,7 +16,7 @@ xdt0 0 trim0 vdrv 0 board_driver
 vsrc src 0 dc 0
 rsrc src port 50
 xinput port rf_in 0 board_input
-.param dcr=31.4
+.param dcr=19.6
 xchoke rf_in 0 board_choke dcr={dcr}
 * the reference current is measured too, since a macro that sinks it in power-down costs
 * the radio the same as supply current

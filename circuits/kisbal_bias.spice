@@ -49,6 +49,15 @@ xmpren vg2 pre g2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58
 xmprep vg2 pre_b g2 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xmprei pre_b pre vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmprej pre_b pre vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* the gate above can't pass 0.86 V at 1.62 V, so while pre is high two replica fingers with
+* their cascode also sit on g2 as a diode, fed twice the replica current; both switches
+* are at the rails, where they see full gate drive
+xmpsw psw pre_b vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+xmpp g2 pref psw vdd sky130_fd_pr__pfet_01v8 w=88 l=0.5 nf=8 ad=12.76 as=15.95 pd=90.32 ps=112.9
+xm2pc g2 vcas c2p vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xm2p c2p g2 s2p vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xm2ps s2p pre vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xuppsw psw pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * cascode gate: one finger of mc at 50 uA over a resistor that sets cx near 0.45 V
 xmcr vcr vcr scr vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58

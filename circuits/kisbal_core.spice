@@ -17,8 +17,8 @@ xm3 cx g3 vss vss sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=40 ad=23.2 as=24.36 pd
 xmc dn vcas cx vss sky130_fd_pr__nfet_01v8 w=400 l=0.15 nf=100 ad=58.0 as=59.16 pd=429.0 ps=437.58
 
 * ac coupling to the common-source gates
-* 5 pF passes about 90% of the input to g2; bottom plates on the gate side
-xcc2 rf_in g2 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+* 6 pF passes about 90% of the input to g2; bottom plates on the gate side
+xcc2 rf_in g2 sky130_fd_pr__cap_mim_m3_1 w=55 l=55
 xcc3 rf_in g3 sky130_fd_pr__cap_mim_m3_1 w=36 l=36
 
 * loads from one 628 ohm res_high_po unit, interdigitated: r1 four units (157 ohm), r2 nine
@@ -71,7 +71,7 @@ cw_outn outn vss 20f
 cw_fdp fdp vss 10f
 cw_fdn fdn vss 10f
 * mim bottom plates, 2% of each capacitor
-cb_cc2 g2 vss 100f
+cb_cc2 g2 vss 121f
 cb_cc3 g3 vss 52f
 
 .ends kisbal_core
