@@ -58,7 +58,7 @@ First review
    * - DR9
      - Trim steps of 40 mV leave up to 55% of the gm3 of M2 after trim at ss_cold.
      - medium
-     - Steps of 0.42 nUT from a PTAT ladder current (a Widlar pair) through res_high_po units.
+     - Steps of 0.35 nUT (about 16 mV at tt) from a PTAT ladder current (a Widlar pair) through res_high_po units, hung from a replica of the M2 gate.
      - gm3 bench at every corner (nearest code held within 1 to 6)
    * - DR10
      - S11 taken after the DC block reads the block as part of the load.
@@ -68,7 +68,7 @@ First review
    * - DR11
      - Unequal gains of the two paths by design leave under 1 dB of margin on the 2.5 dB imbalance.
      - medium
-     - (gm1 + gmb1) R1 = gm2 k R2, with R1 of four and R2 of seven resistor units.
+     - (gm1 + gmb1) R1 = gm2 k R2, with R1 of four and R2 of nine resistor units.
      - rows gain_imbalance and phase_imbalance at every corner, and their 20-sample mismatch rows
 
 Second review
@@ -88,7 +88,7 @@ The second review read the plan and the specification again and worked four case
    * - RC1
      - The M1 replica subtracted a scaled copy of the choke's drop, so a choke with a Q of 8 but 1 ohm at DC would give M1 about 1.9 mA more current and 24.8 mW at tt.
      - high
-     - The M1 replica is referred to RF_IN: its source returns to RF_IN through 1 kohm and an equal resistor in its drain takes the same drop off VG1, so VG1 - V(RF_IN) equals the replica's Vgs. With the 1 ohm choke M1 moves from 2.46 to 2.56 mA at tt (ac bench operating point).
+     - The M1 replica is referred to RF_IN: its source returns to RF_IN through 1 kohm and an equal resistor in its drain takes the same drop off VG1, so VG1 - V(RF_IN) equals the replica's Vgs. With a 40 nH choke of 1 ohm at DC, M1 moved from 2.46 to 2.56 mA at tt (ac bench operating point of the first circuit).
      - rows gain_low_dcr and s11_low_dcr at every corner and power_low_dcr at tt (the choke of board.spice with dcr = 1)
    * - RC2
      - No binding row judges the extracted core, so a layout that adds 100 fF at DP could pass while the phase imbalance reaches 17 degrees.
