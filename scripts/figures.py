@@ -54,7 +54,8 @@ class Table:
         return self.data[:, found[0]] + 1j * self.data[:, found[1]]
 
 
-def read_table(path, scale, min_rows=2):
+def read_rows(path, min_rows=1):
+    """Header names and numeric rows of a wrdata file."""
     path = Path(path)
     if not path.is_file():
         raise FigureError(f"{path}: file not found")
@@ -79,11 +80,18 @@ def read_table(path, scale, min_rows=2):
 
     if names is None:
         raise FigureError(f"{path}: empty file")
-    if names[0] != scale:
-        raise FigureError(f"{path}: first column is '{names[0]}', expected '{scale}'")
     if len(rows) < min_rows:
         raise FigureError(f"{path}: {len(rows)} data rows, at least {min_rows} needed")
-    data = np.array(rows)
+    return names, np.array(rows)
+
+
+def read_table(path, scale, min_rows=2):
+    path = Path(path)
+    names, data = read_rows(path, 0)
+    if names[0] != scale:
+        raise FigureError(f"{path}: first column is '{names[0]}', expected '{scale}'")
+    if len(data) < min_rows:
+        raise FigureError(f"{path}: {len(data)} data rows, at least {min_rows} needed")
 
     # wrdata repeats the scale before each group of vectors of another type
     repeats = [index for index, name in enumerate(names) if name == scale and index > 0]
@@ -357,22 +365,29 @@ def format_value(value):
     return str(value) if isinstance(value, int) else f"{value:.6g}"
 
 
-def main(argv=None):
-    args = build_parser().parse_args(argv)
-    folder = args.dir or os.environ.get("SIGNOFF_DIR")
-    try:
-        if not folder:
-            raise FigureError("no run folder (give --dir or set SIGNOFF_DIR)")
-        figures, notes = args.run(Path(folder), args)
-    except FigureError as error:
-        print(f"figures.py {args.command}: {error}", file=sys.stderr)
-        return 1
+def run_folder(given):
+    folder = given or os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise FigureError("no run folder (give --dir or set SIGNOFF_DIR)")
+    return Path(folder)
 
-    # print after every figure is known, to avoid a partial result on failure
-    for name, value in figures.items():
+
+def print_result(values, notes):
+    # called once every figure is known, to avoid a partial result on failure
+    for name, value in values.items():
         print(f"{name} = {format_value(value)}")
     for note in notes:
         print(note)
+
+
+def main(argv=None):
+    args = build_parser().parse_args(argv)
+    try:
+        values, notes = args.run(run_folder(args.dir), args)
+    except FigureError as error:
+        print(f"figures.py {args.command}: {error}", file=sys.stderr)
+        return 1
+    print_result(values, notes)
     return 0
 
 

@@ -3,11 +3,13 @@
 
 import argparse
 import math
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import figures  # noqa: E402
 
 WINDOW = 0.02
 CHECK_WINDOW = 0.01
@@ -26,33 +28,10 @@ class Gm3Error(Exception):
 
 def read_columns(path, names, min_rows=1):
     """Named columns of a wrdata file as arrays."""
-    path = Path(path)
-    if not path.is_file():
-        raise Gm3Error(f"{path}: file not found")
-
-    header, rows = None, []
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
-        fields = line.split()
-        if not fields:
-            continue
-        if header is None:
-            header = fields
-            continue
-        if len(fields) != len(header):
-            raise Gm3Error(f"{path}: line {number} has {len(fields)} fields, the header has {len(header)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise Gm3Error(f"{path}: line {number} has a non-numeric field") from None
-        if not all(math.isfinite(value) for value in values):
-            raise Gm3Error(f"{path}: line {number} has a NaN or infinite value")
-        rows.append(values)
-
-    if header is None:
-        raise Gm3Error(f"{path}: empty file")
-    if len(rows) < min_rows:
-        raise Gm3Error(f"{path}: {len(rows)} data rows, at least {min_rows} needed")
-    data = np.array(rows)
+    try:
+        header, data = figures.read_rows(path, min_rows)
+    except figures.FigureError as error:
+        raise Gm3Error(str(error)) from None
 
     columns = {}
     for name in names:
@@ -202,7 +181,7 @@ def run(folder):
     k2, k3 = read_coupling(folder)
     result = gm3_figures(sweep["v-sweep"], sweep["gate3"], sweep["ipair"], code, g3_bias, taps, k2)
 
-    figures = {name: result[name] for name in ("gm3_sum_ma_v3", "null_vg3_v", "null_code", "iip3_null_dbm")}
+    values = {name: result[name] for name in ("gm3_sum_ma_v3", "null_vg3_v", "null_code", "iip3_null_dbm")}
     notes = [
         f"fit of degree {DEGREE} over +-{WINDOW * 1e3:g} mV; the +-{CHECK_WINDOW * 1e3:g} mV fit agrees "
         f"within {result['spread']:.3%}",
@@ -211,30 +190,19 @@ def run(folder):
         f"at tap {result['null_code']}: gm {result['g1_null'] * 1e3:.4g} mS, gm3 {result['g3_null'] * 1e3:.4g} mA/V3, "
         f"k {k2:.4f} to the M2 gate, {k3:.4f} to the M3 gate",
     ]
-    return figures, notes
-
-
-def format_value(value):
-    return str(value) if isinstance(value, int) else f"{value:.6g}"
+    return values, notes
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="gm3.py", description=__doc__.splitlines()[0])
     parser.add_argument("--dir", help="run folder with the data files (default: $SIGNOFF_DIR)")
     args = parser.parse_args(argv)
-    folder = args.dir or os.environ.get("SIGNOFF_DIR")
     try:
-        if not folder:
-            raise Gm3Error("no run folder (give --dir or set SIGNOFF_DIR)")
-        figures, notes = run(Path(folder))
-    except Gm3Error as error:
+        values, notes = run(figures.run_folder(args.dir))
+    except (Gm3Error, figures.FigureError) as error:
         print(f"gm3.py: {error}", file=sys.stderr)
         return 1
-
-    for name, value in figures.items():
-        print(f"{name} = {format_value(value)}")
-    for note in notes:
-        print(note)
+    figures.print_result(values, notes)
     return 0
 
 

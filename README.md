@@ -16,7 +16,7 @@ kisbal is a wideband balun-LNA hard macro for SKY130 at 1.8 V, made for the duty
 
 ## Results
 
-Worst case over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot), from `signoff run signoff/kisbal.toml` on the commit that last changed this table. Every figure comes from the schematic with estimated wire loads; the core is not drawn yet, so no figure comes from an extracted layout. The model, logic and flow rows are not built yet and are listed in `signoff/pending`.
+Worst case over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot), from the `signoff run signoff/kisbal.toml` that `.ci/run` made on a clean clone of the first complete circuit on 2026-12-22 (SIGNOFF OPEN). Every figure comes from the schematic with estimated wire loads; the core is not drawn yet, so no figure comes from an extracted layout. The model, logic and flow rows are not built yet and are listed in `signoff/pending`.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
