@@ -20,7 +20,7 @@ xmnp pref iref footp vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58
 xmfootp footp pd_b vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=11.16 ps=21.16
 xupfootp footp pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpref pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=6.96 pd=41.16 ps=50.16
-* about 90 uA into the m1 replica and 55 uA into the m2 replica; each is one unit finger,
+* about 48 uA into the m1 replica and 50 uA into the m2 replica; each is one unit finger,
 * and the ratios were set at tt against the replicas' lower vds and higher source-body bias
 xmp1 g1r pref vdd vdd sky130_fd_pr__pfet_01v8 w=42 l=0.5 nf=5 ad=7.308 as=7.308 pd=52.14 ps=52.14
 xmp2 vg2 pref vdd vdd sky130_fd_pr__pfet_01v8 w=44 l=0.5 nf=4 ad=6.38 as=7.656 pd=45.16 ps=54.16
@@ -66,10 +66,10 @@ xrvcas vcr vcas vss sky130_fd_pr__res_high_po w=0.69 l=5
 xcvcas vcas vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
 * ptat ladder current: widlar pair at 32:1 in width with 12.5 uA into ma, so that
-* ib rw = nUT ln(32 x 12.5 uA / ib), near 80 mV at tt; mb's drain is the ladder bottom
+* ib rw = nUT ln(32 x 12.5 uA / ib), near 100 mV at tt; mb's drain is the ladder bottom
 xma na na vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmb lad na sw vss sky130_fd_pr__nfet_01v8 w=128 l=1 nf=32 ad=18.56 as=19.14 pd=132.64 ps=137.28
-* rw is six 300 ohm ladder units, so one ladder step is 0.35 nUT (about 16 mV at tt)
+* rw is six 300 ohm ladder units, so one ladder step is a sixth of ib rw (about 17 mV at tt)
 xrw1 sw sw1 vss sky130_fd_pr__res_high_po w=2.85 l=1.375
 xrw2 sw1 sw2 vss sky130_fd_pr__res_high_po w=2.85 l=1.375
 xrw3 sw2 sw3 vss sky130_fd_pr__res_high_po w=2.85 l=1.375

@@ -3,11 +3,11 @@
 .subckt kisbal_core rf_in vg1 g2 g3 vcas vbf pd outp outn vdd vss
 
 * common-gate input
-* 24 unit fingers of 4 um: gm1 + gmb1 near 23 mS at 2.1 mA sets Re Zin near 45 ohm
+* 24 unit fingers of 4 um: gm1 + gmb1 near 23 mS at 2.0 mA sets Re Zin near 40 ohm
 xm1 dp vg1 rf_in vss sky130_fd_pr__nfet_01v8 w=96 l=0.15 nf=24 ad=13.92 as=15.08 pd=102.96 ps=111.54
 
 * common-source pair on one cascode
-* 100 unit fingers near gm/Id of 11: gm2 near 55 mS at 5.3 mA with a small negative gm3, which
+* 100 unit fingers near gm/Id of 11: gm2 near 55 mS at 5.4 mA with a small negative gm3, which
 * costs less current than the same gm at a higher overdrive
 xm2 cx g2 vss vss sky130_fd_pr__nfet_01v8 w=400 l=0.15 nf=100 ad=58.0 as=59.16 pd=429.0 ps=437.58
 * 40 unit fingers below threshold: their positive gm3 nulls that of M2 near 0.64 V at tt

@@ -58,7 +58,7 @@ First review
    * - DR9
      - Trim steps of 40 mV leave up to 55% of the gm3 of M2 after trim at ss_cold.
      - medium
-     - Steps of 0.35 nUT (about 16 mV at tt) from a PTAT ladder current (a Widlar pair) through res_high_po units, hung from a replica of the M2 gate.
+     - Steps of about 17 mV at tt (15 mV at ss_cold, 18 mV at ff_hot) from a PTAT ladder current (a Widlar pair) through res_high_po units, hung from a replica of the M2 gate.
      - gm3 bench at every corner, stretch rows gm3_null_code (nearest code within 1 to 6) and gm3_null_iip3; at ff_hot no null exists and both are listed as pending
    * - DR10
      - S11 taken after the DC block reads the block as part of the load.

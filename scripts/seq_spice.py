@@ -280,13 +280,17 @@ class Parser:
         return [(name, index) for index in range(first, last + step, step)]
 
 
-def read_cells(path):
+def read_text(path, what):
     try:
-        text = Path(path).read_text()
+        return Path(path).read_text()
     except OSError as error:
-        raise NetlistError(f"cannot read cell file {path}: {error.strerror}") from None
+        raise NetlistError(f"cannot read {what} {path}: {error.strerror}") from None
     except UnicodeDecodeError:
-        raise NetlistError(f"cell file {path} is not a text file") from None
+        raise NetlistError(f"{what} {path} is not a text file") from None
+
+
+def read_cells(path):
+    text = read_text(path, "cell file")
 
     lines = []
     for raw in text.splitlines():
@@ -458,12 +462,7 @@ def build_subcircuit(module, cells, source):
 
 
 def convert(netlist, cell_file):
-    try:
-        text = Path(netlist).read_text()
-    except OSError as error:
-        raise NetlistError(f"cannot read netlist {netlist}: {error.strerror}") from None
-    except UnicodeDecodeError:
-        raise NetlistError(f"netlist {netlist} is not a text file") from None
+    text = read_text(netlist, "netlist")
 
     modules = Parser(tokenize(text, netlist), netlist).parse()
     if not modules:
