@@ -34,17 +34,22 @@ xout iref bias vdrv vdrv sky130_fd_pr__pfet_01v8 w=40 l=2 nf=4 ad=5.8 as=6.96 pd
 xbuf in vss vss vdrv vdrv out sky130_fd_sc_hd__buf_2
 .ends board_driver
 
-* the analog cells held enabled by static drivers, with their input network, reference and
-* loads; the choke is placed by the deck so its model can be swapped
-.subckt board_enabled port rf_in outp outn vdd vdrv vss code=4
-xinput port rf_in vss board_input
-xiref iref vdrv vss board_iref
+* static trim pins for a code from 0 to 7
+.subckt board_code trim2 trim1 trim0 vdrv vss code=4
 vcode2 c2 vss {vdd*floor(code/4)}
 vcode1 c1 vss {vdd*(floor(code/2)-2*floor(code/4))}
 vcode0 c0 vss {vdd*(code-2*floor(code/2))}
 xdt2 c2 trim2 vdrv vss board_driver
 xdt1 c1 trim1 vdrv vss board_driver
 xdt0 c0 trim0 vdrv vss board_driver
+.ends board_code
+
+* the analog cells held enabled by static drivers, with their input network, reference and
+* loads; the choke is placed by the deck so its model can be swapped
+.subckt board_enabled port rf_in outp outn vdd vdrv vss code=4
+xinput port rf_in vss board_input
+xiref iref vdrv vss board_iref
+xcode trim2 trim1 trim0 vdrv vss board_code code={code}
 xdpd vss pd vdrv vss board_driver
 xdpdb vdrv pd_b vdrv vss board_driver
 xdpre vss pre vdrv vss board_driver

@@ -12,9 +12,8 @@ vclk clkin 0 pulse(0 {vdd} 0 0.5n 0.5n 15.125n 31.25n)
 ven enin 0 pwl(0 0 251n 0 251.5n {vdd})
 xdclk clkin clk vdrv 0 board_driver
 xden enin en vdrv 0 board_driver
-xdt2 vdrv trim2 vdrv 0 board_driver
-xdt1 0 trim1 vdrv 0 board_driver
-xdt0 0 trim0 vdrv 0 board_driver
+.param code=4
+xcode trim2 trim1 trim0 vdrv 0 board_code code={code}
 
 * -40 dBm available tone, starting after the 300 ns no-signal window that follows ready
 .param tone_start=1030n
@@ -34,7 +33,7 @@ xloadn outn 0 board_load
 vddref vddref 0 {vdd}
 vsrcref srcref 0 0
 rsrcref srcref portref 50
-xref portref rfref outpref outnref vddref vddref 0 board_enabled code=4
+xref portref rfref outpref outnref vddref vddref 0 board_enabled code={code}
 xchokeref rfref 0 board_choke dcr={dcr}
 
 .control

@@ -21,7 +21,7 @@ The standby bench at ff_hot read 11.35 uA against the limit of 10 uA. In power-d
 No gm3 null for M3
 ------------------
 
-The gm3 bench found no null at any corner with M2 at 200 um and 5.8 mA. In place, the cascode node moves with the current, so M2 had about -310 mA/V3 at tt against -165 mA/V3 for the device alone at a fixed drain voltage, and M3 peaks near +120 mA/V3. M2 is now 400 um at about 5.3 mA (gm/Id near 11), the cascode is 400 um with its node near 0.45 V, and the null falls at codes 3 to 5 at four corners. At ff_hot the pair stays positive at every code, because M2 alone is slightly positive there, so no null exists. More M2 current (a replica 10% wider) pushed the pair to -310 mA/V3 at tt and -672 mA/V3 at ss_cold, which lost the null at four corners, so the bias of M2 sits close to its gm3 zero.
+The gm3 bench found no null at any corner with M2 at 200 um and 5.8 mA. In place, the cascode node moves with the current, so M2 had about -310 mA/V3 at tt against -165 mA/V3 for the device alone at a fixed drain voltage, and M3 peaks near +120 mA/V3. M2 is now 400 um at about 5.3 mA (gm/Id near 11), the cascode is 400 um with its node near 0.45 V, and the null falls at codes 3 to 6 at four corners. At ff_hot the pair stays positive at every code (at least +5.7 mA/V3), because M2 alone is slightly positive there, so no null exists. More M2 current (a replica 10% wider) pushed the pair to -310 mA/V3 at tt and -672 mA/V3 at ss_cold, which lost the null at four corners, so the bias of M2 sits close to its gm3 zero.
 
 Noise figure over 5.5 dB at the hot corners
 -------------------------------------------
@@ -37,3 +37,8 @@ S11 near -7 dB with the wider M2
 --------------------------------
 
 With M2 at 400 um the input looked like about 43 ohm in parallel with 1.28 pF at 2.4 GHz, and S11 reached -7.26 dB at ss_hot. Most of the capacitance comes through Cc2 from the gate of M2. The board choke was reduced from 40 nH to 25 nH (still with a Q of 8 at 1 GHz), which cancels more of the input capacitance at the top of the band and keeps -10 dB or better at 0.4 GHz. S11 then reads -7.6 dB at worst.
+
+Gain imbalance of 2.85 dB at ff_cold
+------------------------------------
+
+The ac bench at ff_cold read a gain imbalance of 2.85 dB against the limit of 2.5 dB, flat across the band (OUTP 1.7 dB above its tt gain, OUTN 1.5 dB below). M1 carried 2.89 mA and M2 only 4.1 mA, against 2.31 and 5.87 mA at tt. The M2 replica ran at a drain voltage equal to its gate voltage (0.84 V) while M2 sits at 0.36 V under the cascode, and the difference in drain-induced threshold shift grows at ff. A replica of the cascode now sits above the M2 replica (and above the trim replica, so the ladder top keeps following the M2 gate), which brought ff_cold to 1.78 dB.

@@ -1,4 +1,3 @@
-import importlib.util
 import math
 import os
 import subprocess
@@ -7,14 +6,13 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from conftest import assert_fails, load_script, parse_figures, run_main
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "scripts" / "figures.py"
 CASES = ROOT / "tests" / "cases" / "figures"
 
-spec = importlib.util.spec_from_file_location("figures", SCRIPT)
-figures = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(figures)
+figures = load_script("figures")
 
 NS = 1e-9
 GHZ = 1e9
@@ -38,21 +36,11 @@ def write_wrdata(path, vectors):
 
 
 def run(argv, capsys):
-    code = figures.main(argv)
-    out, err = capsys.readouterr()
-    return code, out, err
-
-
-def parse_figures(out):
-    lines = [line.split("=") for line in out.splitlines() if "=" in line]
-    return {name.strip(): float(value) for name, value in lines}
+    return run_main(figures.main, argv, capsys)
 
 
 def fails(argv, capsys, message):
-    code, out, err = run(argv, capsys)
-    assert code != 0
-    assert "=" not in out
-    assert message in err
+    assert_fails(run(argv, capsys), message)
 
 
 # ac

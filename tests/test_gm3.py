@@ -1,4 +1,3 @@
-import importlib.util
 import math
 import os
 import subprocess
@@ -7,14 +6,13 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from conftest import assert_fails, load_script, parse_figures, run_main
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "scripts" / "gm3.py"
 CASES = ROOT / "tests" / "cases" / "gm3"
 
-spec = importlib.util.spec_from_file_location("gm3", SCRIPT)
-gm3 = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(gm3)
+gm3 = load_script("gm3")
 
 TAPS = 0.55 + 0.015 * np.arange(8)
 K2 = 0.9
@@ -70,21 +68,11 @@ def expected_iip3(g1, g3, k=K2):
 
 
 def run(argv, capsys):
-    code = gm3.main(argv)
-    out, err = capsys.readouterr()
-    return code, out, err
-
-
-def parse_figures(out):
-    lines = [line.split("=") for line in out.splitlines() if "=" in line]
-    return {name.strip(): float(value) for name, value in lines}
+    return run_main(gm3.main, argv, capsys)
 
 
 def fails(folder, capsys, message):
-    code, out, err = run(["--dir", str(folder)], capsys)
-    assert code != 0
-    assert "=" not in out
-    assert message in err
+    assert_fails(run(["--dir", str(folder)], capsys), message)
 
 
 # known answers

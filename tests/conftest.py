@@ -1,0 +1,29 @@
+import importlib.util
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def load_script(name):
+    spec = importlib.util.spec_from_file_location(name, ROOT / "scripts" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def run_main(main, argv, capsys):
+    code = main(argv)
+    out, err = capsys.readouterr()
+    return code, out, err
+
+
+def parse_figures(out):
+    lines = [line.split("=") for line in out.splitlines() if "=" in line]
+    return {name.strip(): float(value) for name, value in lines}
+
+
+def assert_fails(result, message):
+    code, out, err = result
+    assert code != 0
+    assert "=" not in out
+    assert message in err
