@@ -6,7 +6,7 @@ TYPICAL_BENCHES := ac noise function standby gm3 noise_check s11_check
 
 .PHONY: all seq typical test unit signoff plots clean
 
-all: seq
+all: seq layout
 
 seq: build/seq/kisbal_seq.spice
 
@@ -16,6 +16,23 @@ build/seq/kisbal_seq.v: rtl/kisbal_seq.sv scripts/synth_seq.tcl
 
 build/seq/kisbal_seq.spice: build/seq/kisbal_seq.v scripts/seq_spice.py
 	$(PYTHON) scripts/seq_spice.py $< --cells $(CELLS) -o $@
+
+# drawn core, with klayout.db
+PYTHON_EXE ?= /opt/eda/bin/python3
+.PHONY: layout layout-units layout-plot
+
+layout: build/layout/kisbal_core.gds
+
+build/layout/kisbal_core.gds: layout/kisbal_core.py
+	$(PYTHON_EXE) layout/kisbal_core.py -o $@
+
+# unit devices alone: drc, lvs and extraction, no simulation
+layout-units: layout/kisbal_core.py layout/units/units.spice layout/units/units.toml
+	$(PYTHON_EXE) layout/kisbal_core.py --units build/layout/units
+	signoff run layout/units/units.toml --only drc,lvs,pex
+
+layout-plot: build/layout/kisbal_core.gds layout/plot.py
+	$(PYTHON_EXE) layout/plot.py $< doc/plots/kisbal_core_layout.png
 
 # every bench at the typical corner, for design work
 typical: seq
@@ -40,3 +57,81 @@ plots:
 
 clean:
 	rm -rf build
+
+# transistor two-tone runs of IIP3 against trim code, outside CI, three runs at a time;
+# every run gets its own --out, because signoff refuses a second run in a bench's default folder
+TWOTONE_CONFIG := signoff/records/kisbal_records.toml
+TWOTONE_CORNERS := ss_cold ss_hot ff_cold ff_hot
+TWOTONE_CODES := 0 2 4 6
+TWOTONE_RUNS := $(addprefix tt_code,0 1 2 3 4 5 6 7) \
+	$(foreach corner,$(TWOTONE_CORNERS),$(addprefix $(corner)_code,$(TWOTONE_CODES)))
+
+.PHONY: twotone
+
+twotone: seq
+	mkdir -p build/twotone
+	rm -f $(TWOTONE_RUNS:%=build/twotone/%.seconds)
+	-$(MAKE) -j3 -k $(TWOTONE_RUNS:%=build/twotone/%.seconds)
+	$(PYTHON) scripts/iip3.py --table build/twotone/iip3_codes.csv --runs-in build/twotone $(TWOTONE_RUNS)
+
+build/twotone/%.seconds:
+	@start=$$(date +%s); \
+	signoff sim $(TWOTONE_CONFIG) twotone -j 1 --corner $(firstword $(subst _code, ,$*)) \
+		--at code=$(lastword $(subst _code, ,$*)) --out build/twotone/$* > build/twotone/$*.log 2>&1; \
+	status=$$?; \
+	echo $$(($$(date +%s) - start)) > $@; \
+	echo "$* done in $$(cat $@) s with status $$status"; \
+	exit $$status
+
+# noise figure with an estimate of the gate resistance, outside CI: the schematic noise deck of
+# each corner is run again with a series resistor at the gate of each device below
+NOISE_GATE_CORNERS := tt ss_cold ss_hot ff_cold ff_hot ss_rlow_hot_lv ss_rlow_hot_hv ff_hot_lv tt_hot
+NOISE_GATE_DEVICES := --device xm1=7.5 --device xm1c=7.5 --device xm2=2 --device xmc=2 \
+	--device xm3=3.5 --device xmfp=2.5 --device xmfn=2.5
+
+.PHONY: noise-gate
+
+noise-gate: seq
+	rm -rf build/records/noise_gate build/records/noise_gate.txt
+	mkdir -p build/records/noise_gate
+	@for corner in $(NOISE_GATE_CORNERS); do \
+		out=build/records/noise_gate/$$corner; \
+		signoff sim signoff/records/kisbal_records.toml noise --corner $$corner --schematic \
+			--samples 0 -j 1 --out $$out > $$out.log 2>&1 || { cat $$out.log; exit 1; }; \
+		run=$$out/spec/noise/$$corner; \
+		$(PYTHON) scripts/gate_resistance.py $$run/cells.spice --subckt kisbal_core \
+			$(NOISE_GATE_DEVICES) -o $$run/cells_gate.spice || exit 1; \
+		sed 's/^\.include cells\.spice$$/.include cells_gate.spice/' $$run/run.sp > $$run/gate.sp; \
+		grep -q '^\.include cells_gate\.spice$$' $$run/gate.sp || { echo "no cells include in $$run/run.sp"; exit 1; }; \
+		echo "set ngbehavior=hsa" > $$run/.spiceinit; \
+		(cd $$run && ngspice -b gate.sp > gate.log 2>&1) || { echo "ngspice failed in $$run"; exit 1; }; \
+		plain=$$(sed -n 's/^nf_db = //p' $$run/run.log); gated=$$(sed -n 's/^nf_db = //p' $$run/gate.log); \
+		[ -n "$$plain" ] && [ -n "$$gated" ] || { echo "no nf_db in $$run"; exit 1; }; \
+		echo "$$corner $$plain $$gated" >> build/records/noise_gate.txt; \
+	done
+	@echo "corner, noise figure without and with the gate resistance (dB)"
+	@cat build/records/noise_gate.txt
+
+# crossings of the specification's ranges, outside CI: the shortest bench of each block at the
+# corners of signoff/records/kisbal_records.toml, four runs at a time
+CROSSING_CORNERS := ss_rlow_cold_lv ss_rlow_cold_hv ss_rlow_hot_lv ss_rlow_hot_hv \
+	ff_rhigh_cold_lv ff_rhigh_cold_hv ff_rhigh_hot_lv ff_rhigh_hot_hv ff_hot_lv ss_cold_hv tt_cold tt_hot
+CROSSING_BENCHES := ac noise standby function
+CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(addprefix $(bench)__,$(CROSSING_CORNERS)))
+
+.PHONY: crossings
+
+crossings: seq layout
+	rm -rf build/records/crossings
+	mkdir -p build/records/crossings
+	-$(MAKE) -j4 -k $(CROSSING_RUNS:%=build/records/crossings/%.txt)
+	@for run in $(CROSSING_RUNS); do \
+		cat build/records/crossings/$$run.txt 2>/dev/null || echo "$$run: no result"; \
+	done | tee build/records/crossings.txt
+	@! grep -q "no result" build/records/crossings.txt
+
+build/records/crossings/%.txt:
+	@bench=$(firstword $(subst __, ,$*)); corner=$(lastword $(subst __, ,$*)); \
+	signoff sim signoff/records/kisbal_records.toml $$bench --corner $$corner --samples 0 -j 1 \
+		--out build/records/crossings/$* > build/records/crossings/$*.log 2>&1; \
+	grep "^$$bench $$corner:" build/records/crossings/$*.log > $@.part && mv $@.part $@

@@ -1,5 +1,7 @@
 kisbal ac: gain, s11 and output balance, 0.3 to 3 GHz
 
+.include circuits/kisbal_bias.spice
+.include circuits/kisbal_trim.spice
 .include circuits/kisbal.spice
 .include benches/board.spice
 

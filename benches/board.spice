@@ -34,11 +34,15 @@ xout iref bias vdrv vdrv sky130_fd_pr__pfet_01v8 w=40 l=2 nf=4 ad=5.8 as=6.96 pd
 xbuf in vss vss vdrv vdrv out sky130_fd_sc_hd__buf_2
 .ends board_driver
 
-* static trim pins for a code from 0 to 7
-.subckt board_code trim2 trim1 trim0 vdrv vss code=4
-vcode2 c2 vss {vdd*floor(code/4)}
-vcode1 c1 vss {vdd*(floor(code/2)-2*floor(code/4))}
-vcode0 c0 vss {vdd*(code-2*floor(code/2))}
+* datasheet trim code of each corner, looked up from the supply and the temperature
+.func datasheet_code(celsius, supply) {supply < 1.7 ? (celsius < 0 ? 6 : 5) : (supply > 1.9 ? (celsius < 0 ? 3 : 0) : 4)}
+
+* static trim pins; a negative code takes the datasheet code
+.subckt board_code trim2 trim1 trim0 vdrv vss code=-1
+bcode c vss v = {code} < 0 ? datasheet_code(temper, {vdd}) : {code}
+bcode2 c2 vss v = {vdd}*floor(v(c)/4 + 0.01)
+bcode1 c1 vss v = {vdd}*(floor(v(c)/2 + 0.01) - 2*floor(v(c)/4 + 0.01))
+bcode0 c0 vss v = {vdd}*(v(c) - 2*floor(v(c)/2 + 0.01))
 xdt2 c2 trim2 vdrv vss board_driver
 xdt1 c1 trim1 vdrv vss board_driver
 xdt0 c0 trim0 vdrv vss board_driver
@@ -46,7 +50,7 @@ xdt0 c0 trim0 vdrv vss board_driver
 
 * the analog cells held enabled by static drivers, with their input network, reference and
 * loads; the choke is placed by the deck so its model can be swapped
-.subckt board_enabled port rf_in outp outn vdd vdrv vss code=4
+.subckt board_enabled port rf_in outp outn vdd vdrv vss code=-1
 xinput port rf_in vss board_input
 xiref iref vdrv vss board_iref
 xcode trim2 trim1 trim0 vdrv vss board_code code={code}

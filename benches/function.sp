@@ -12,11 +12,11 @@ vclk clkin 0 pulse(0 {vdd} 0 0.5n 0.5n 15.125n 31.25n)
 ven enin 0 pwl(0 0 251n 0 251.5n {vdd})
 xdclk clkin clk vdrv 0 board_driver
 xden enin en vdrv 0 board_driver
-.param code=4
+.param code=-1
 xcode trim2 trim1 trim0 vdrv 0 board_code code={code}
 
 * -40 dBm available tone, starting after the 300 ns no-signal window that follows ready
-.param tone_start=1030n
+.param tone_start=1160n
 .csparam tone_start={tone_start}
 vsrc src 0 dc 0 sin(0 6.325m 1e9 {tone_start})
 rsrc src port 50
@@ -39,7 +39,7 @@ xchokeref rfref 0 board_choke dcr={dcr}
 .control
 set num_threads=1
 save v(en) v(ready) v(vdd) i(vdd) v(xdut.xana.xcore.dp) v(xdut.xana.xcore.dn) v(vddref) v(xref.xdut.xcore.dp) v(xref.xdut.xcore.dn) v(outp) v(outn) v(rf_in)
-tran 10p 1100n 0 0.2n
+tran 10p 1230n 0 0.2n
 
 let vdd_level = v(vdd)[length(v(vdd)) - 1]
 let window_start = tone_start - 300n
@@ -58,11 +58,11 @@ let outn = v(outn)
 let rfin = v(rf_in)
 set wr_singlescale
 set wr_vecnames
-wrdata function.dat en ready dropp dropn refp refn outp outn rfin
+wrdata function.dat en ready vdd dropp dropn refp refn outp outn rfin
 echo "vdd = $&vdd_level" > function.marks
 echo "tone_start = $&tone_start" >> function.marks
 echo "tone_settle = 20e-9" >> function.marks
-echo "tone_stop = 1100e-9" >> function.marks
+echo "tone_stop = 1230e-9" >> function.marks
 echo "tone_freq = 1e9" >> function.marks
 .endc
 .end

@@ -3,8 +3,7 @@ kisbal gm3: summed third-order transconductance of M2 and M3 against the M3 gate
 .include circuits/kisbal.spice
 .include benches/board.spice
 
-.param code=4
-.csparam run_code={code}
+.param code=-1
 
 * enabled cells for the bias
 vdd vdd 0 {vdd}
@@ -35,7 +34,7 @@ set wr_singlescale
 set wr_vecnames
 
 op
-let code = run_code
+let code = v(xbench.xcode.c)
 let g2 = v(xbench.xdut.g2)
 let g3 = v(xbench.xdut.g3)
 let cas = v(xbench.xdut.vcas)

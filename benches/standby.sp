@@ -9,7 +9,7 @@ vdrv vdrv 0 pwl(0 0 200n {vdd})
 vclk clkin 0 pulse(0 {vdd} 0 0.5n 0.5n 15.125n 31.25n)
 xdclk clkin clk vdrv 0 board_driver
 xden 0 en vdrv 0 board_driver
-.param code=4
+.param code=-1
 xcode trim2 trim1 trim0 vdrv 0 board_code code={code}
 
 vsrc src 0 dc 0

@@ -16,4 +16,7 @@ cw_lad lad vss 5f
 .subckt kisbal rf_in iref clk en trim2 trim1 trim0 outp outn ready vdd vss
 xana rf_in iref trim2 trim1 trim0 pd pd_b pre outp outn vdd vss kisbal_analog
 xseq clk en pd pd_b pre ready vdd vss kisbal_seq
+
+* wire-load estimate of the ready pin
+cw_ready ready vss 10f
 .ends kisbal

@@ -5,24 +5,25 @@
 * reference diode with a footer switch; the footer opens on pd, so the pin rises to the
 * source's rail instead of sinking 100 uA, and the foot is pulled to vdd so nothing floats
 * 8 um at 100 uA, 1/13 of a follower tail
-xmnref iref iref foot vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xmnref iref iref foot vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 * 20 um: about 4 mV at 100 uA with vdd on the gate, also at 1.62 V
 xmfoot foot pd_b vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 xupfoot foot pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* tail bias through a low-pass, so the reference noise is not multiplied into the tails
-xrvbf iref vbf vss sky130_fd_pr__res_high_po w=0.69 l=20.2
+* tail bias through a low-pass, so the reference noise is not multiplied into the tails; at
+* 1.3 kohm the charge of vbf and the tail gates leaves the reference within a few cycles
+xrvbf iref vbf vss sky130_fd_pr__res_high_po w=0.69 l=2.8
 xcvbf vbf vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
 * pmos mirror, 50 uA reference; 10 um per 12.5 uA keeps vsg near 1.1 V for headroom at 1.62 V
 * the nmos side has a footer half the size of the diode's, so both drop the same
-xmnp pref iref footp vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmnp pref iref footp vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmfootp footp pd_b vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=11.16 ps=21.16
 xupfootp footp pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpref pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=6.96 pd=41.16 ps=50.16
-* about 48 uA into the m1 replica and 50 uA into the m2 replica; each is one unit finger,
+* about 70 uA into the m1 replica and 50 uA into the m2 replica; each is one unit finger,
 * and the ratios were set at tt against the replicas' lower vds and higher source-body bias
-xmp1 g1r pref vdd vdd sky130_fd_pr__pfet_01v8 w=42 l=0.5 nf=5 ad=7.308 as=7.308 pd=52.14 ps=52.14
+xmp1 g1r pref vdd vdd sky130_fd_pr__pfet_01v8 w=56 l=0.5 nf=7 ad=9.28 as=9.28 pd=66.6 ps=66.6
 xmp2 vg2 pref vdd vdd sky130_fd_pr__pfet_01v8 w=44 l=0.5 nf=4 ad=6.38 as=7.656 pd=45.16 ps=54.16
 xmpc vcr pref vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=6.96 pd=41.16 ps=50.16
 * the m2 replica's current plus the 50 uA that the ladder takes from the trim replica
@@ -30,18 +31,21 @@ xmpt itop pref vdd vdd sky130_fd_pr__pfet_01v8 w=86 l=0.5 nf=8 ad=12.47 as=15.58
 xmpw na pref vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * m1 replica referred to rf_in, so the choke's dc resistance drops out of m1's current
-* one unit finger, 1/24 of m1; rx equals rf, so vg1 - rf_in equals the replica's vgs
+* one unit finger, 1/24 of m1, under one cascode finger; rx equals rf, so vg1 - rf_in equals
+* the replica's vgs. The replica cascodes take vcr, ahead of the vcas filter, because vcas
+* charges its 2 pF for tens of ns after power-down, and a starved replica would drive vg1 high.
 xrx g1r x1 vss sky130_fd_pr__res_high_po w=1.41 l=3.3
-xm1r x1 g1r s1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm1rc x1 vcr c1r vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm1r c1r g1r s1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 1 kohm: the rf_in shunt stays near 2 kohm with the replica's 1/gm
 xrf s1 rf_in vss sky130_fd_pr__res_high_po w=1.41 l=3.3
 xrvf x1 vg1 vss sky130_fd_pr__res_high_po w=1.41 l=3.3
 * bypass at the m1 gate
 xcvg1 vg1 vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
-* m2 replica, one unit finger (1/100 of m2) under one finger of mc, so its vds matches the
+* m2 replica, one unit finger (1/100 of m2) under a cascode finger, so its vds matches the
 * 0.45 V of m2 rather than its own vgs; then rb2 to the ac-coupled gate
-xm2c vg2 vcas c2r vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm2c vg2 vcr c2r vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm2r c2r vg2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrb2 vg2 g2 vss sky130_fd_pr__res_high_po w=0.69 l=20.2
 * precharge shorts rb2 while pre is high
@@ -54,7 +58,7 @@ xmprej pre_b pre vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4
 * are at the rails, where they see full gate drive
 xmpsw psw pre_b vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 xmpp g2 pref psw vdd sky130_fd_pr__pfet_01v8 w=88 l=0.5 nf=8 ad=12.76 as=15.95 pd=90.32 ps=112.9
-xm2pc g2 vcas c2p vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xm2pc g2 vcr c2p vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xm2p c2p g2 s2p vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xm2ps s2p pre vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xuppsw psw pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

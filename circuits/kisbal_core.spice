@@ -4,14 +4,17 @@
 
 * common-gate input
 * 24 unit fingers of 4 um: gm1 + gmb1 near 23 mS at 2.0 mA sets Re Zin near 40 ohm
-xm1 dp vg1 rf_in vss sky130_fd_pr__nfet_01v8 w=96 l=0.15 nf=24 ad=13.92 as=15.08 pd=102.96 ps=111.54
+xm1 d1 vg1 rf_in vss sky130_fd_pr__nfet_01v8 w=96 l=0.15 nf=24 ad=13.92 as=15.08 pd=102.96 ps=111.54
+* cascode of the same size, so m1 sits at the drain voltage of its replica at every supply
+xm1c dp vcas d1 vss sky130_fd_pr__nfet_01v8 w=96 l=0.15 nf=24 ad=13.92 as=15.08 pd=102.96 ps=111.54
 
 * common-source pair on one cascode
 * 100 unit fingers near gm/Id of 11: gm2 near 55 mS at 5.4 mA with a small negative gm3, which
 * costs less current than the same gm at a higher overdrive
 xm2 cx g2 vss vss sky130_fd_pr__nfet_01v8 w=400 l=0.15 nf=100 ad=58.0 as=59.16 pd=429.0 ps=437.58
-* 40 unit fingers below threshold: their positive gm3 nulls that of M2 near 0.64 V at tt
-xm3 cx g3 vss vss sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=40 ad=23.2 as=24.36 pd=171.6 ps=180.18
+* 52 unit fingers below threshold: their positive gm3 nulls that of M2 near 0.64 V at tt,
+* against the larger drain swing of the 78 ohm r2
+xm3 cx g3 vss vss sky130_fd_pr__nfet_01v8 w=208 l=0.15 nf=52 ad=30.16 as=31.32 pd=223.08 ps=231.66
 * 100 fingers with cx near 0.45 V: the cascode node moves little with the current, and a moving
 * cx adds to the negative gm3 of M2
 xmc dn vcas cx vss sky130_fd_pr__nfet_01v8 w=400 l=0.15 nf=100 ad=58.0 as=59.16 pd=429.0 ps=437.58
@@ -21,21 +24,23 @@ xmc dn vcas cx vss sky130_fd_pr__nfet_01v8 w=400 l=0.15 nf=100 ad=58.0 as=59.16 
 xcc2 rf_in g2 sky130_fd_pr__cap_mim_m3_1 w=55 l=55
 xcc3 rf_in g3 sky130_fd_pr__cap_mim_m3_1 w=36 l=36
 
-* loads from one 628 ohm res_high_po unit, interdigitated: r1 four units (157 ohm), r2 nine
-* (70 ohm), so that (gm1 + gmb1) r1 = gm2 k r2
-xr1a vdd dp vss sky130_fd_pr__res_high_po w=2.85 l=4.25
-xr1b vdd dp vss sky130_fd_pr__res_high_po w=2.85 l=4.25
-xr1c vdd dp vss sky130_fd_pr__res_high_po w=2.85 l=4.25
-xr1d vdd dp vss sky130_fd_pr__res_high_po w=2.85 l=4.25
-xr2a vdd dn vss sky130_fd_pr__res_high_po w=2.85 l=4.25
-xr2b vdd dn vss sky130_fd_pr__res_high_po w=2.85 l=4.25
-xr2c vdd dn vss sky130_fd_pr__res_high_po w=2.85 l=4.25
-xr2d vdd dn vss sky130_fd_pr__res_high_po w=2.85 l=4.25
-xr2e vdd dn vss sky130_fd_pr__res_high_po w=2.85 l=4.25
-xr2f vdd dn vss sky130_fd_pr__res_high_po w=2.85 l=4.25
-xr2g vdd dn vss sky130_fd_pr__res_high_po w=2.85 l=4.25
-xr2h vdd dn vss sky130_fd_pr__res_high_po w=2.85 l=4.25
-xr2i vdd dn vss sky130_fd_pr__res_high_po w=2.85 l=4.25
+* loads from one 782 ohm res_high_po unit, interdigitated: r1 four units (196 ohm), r2 ten
+* (78 ohm), so that (gm1 + gmb1) r1 = gm2 k r2; the higher gain keeps the noise of the
+* loads and followers down at the hot corners
+xr1a vdd dp vss sky130_fd_pr__res_high_po w=2.85 l=5.6
+xr1b vdd dp vss sky130_fd_pr__res_high_po w=2.85 l=5.6
+xr1c vdd dp vss sky130_fd_pr__res_high_po w=2.85 l=5.6
+xr1d vdd dp vss sky130_fd_pr__res_high_po w=2.85 l=5.6
+xr2a vdd dn vss sky130_fd_pr__res_high_po w=2.85 l=5.6
+xr2b vdd dn vss sky130_fd_pr__res_high_po w=2.85 l=5.6
+xr2c vdd dn vss sky130_fd_pr__res_high_po w=2.85 l=5.6
+xr2d vdd dn vss sky130_fd_pr__res_high_po w=2.85 l=5.6
+xr2e vdd dn vss sky130_fd_pr__res_high_po w=2.85 l=5.6
+xr2f vdd dn vss sky130_fd_pr__res_high_po w=2.85 l=5.6
+xr2g vdd dn vss sky130_fd_pr__res_high_po w=2.85 l=5.6
+xr2h vdd dn vss sky130_fd_pr__res_high_po w=2.85 l=5.6
+xr2i vdd dn vss sky130_fd_pr__res_high_po w=2.85 l=5.6
+xr2j vdd dn vss sky130_fd_pr__res_high_po w=2.85 l=5.6
 
 * output followers, body tied to source in an isolated p-well to save the body effect
 * 72 fingers below threshold: 1/gm near 50 ohm at 1.3 mA, and low noise against the tail
@@ -48,30 +53,15 @@ xmfn fdn dn outn outn sky130_fd_pr__nfet_01v8 w=288 l=0.15 nf=72 ad=41.76 as=42.
 xmsp fdp pd vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.18 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06
 xmsn fdn pd vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.18 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06
 
-* follower tails, 13:1 from the 8 um reference diode on vbf; 1 um long, so their noise current
+* follower tails, 13:1 from the 8 um reference diode on vbf; 2 um long, so their noise current
 * stays small against the follower gm
-xmtp outp vbf vss vss sky130_fd_pr__nfet_01v8 w=104 l=1 nf=26 ad=15.08 as=16.24 pd=111.54 ps=120.12
-xmtn outn vbf vss vss sky130_fd_pr__nfet_01v8 w=104 l=1 nf=26 ad=15.08 as=16.24 pd=111.54 ps=120.12
+xmtp outp vbf vss vss sky130_fd_pr__nfet_01v8 w=104 l=2 nf=26 ad=15.08 as=16.24 pd=111.54 ps=120.12
+xmtn outn vbf vss vss sky130_fd_pr__nfet_01v8 w=104 l=2 nf=26 ad=15.08 as=16.24 pd=111.54 ps=120.12
 
 * power-down clamps
 xmop outp pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmon outn pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmcx cx pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* wire-load estimates until the core is drawn
-cw_rf_in rf_in vss 40f
-cw_dp dp vss 25f
-cw_dn dn vss 25f
-cw_cx cx vss 20f
-cw_g2 g2 vss 10f
-cw_g3 g3 vss 10f
-cw_vg1 vg1 vss 15f
-cw_outp outp vss 20f
-cw_outn outn vss 20f
-cw_fdp fdp vss 10f
-cw_fdn fdn vss 10f
-* mim bottom plates, 2% of each capacitor
-cb_cc2 g2 vss 121f
-cb_cc3 g3 vss 52f
+xmd1 d1 pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends kisbal_core

@@ -42,3 +42,48 @@ Gain imbalance of 2.85 dB at ff_cold
 ------------------------------------
 
 The ac bench at ff_cold read a gain imbalance of 2.85 dB against the limit of 2.5 dB, flat across the band (OUTP 1.7 dB above its tt gain, OUTN 1.5 dB below). M1 carried 2.89 mA and M2 only 4.1 mA, against 2.31 and 5.87 mA at tt. The M2 replica ran at a drain voltage equal to its gate voltage (0.84 V) while M2 sits at 0.36 V under the cascode, and the difference in drain-induced threshold shift grows at ff. A replica of the cascode now sits above the M2 replica (and above the trim replica, so the ladder top keeps following the M2 gate), which brought ff_cold to 1.78 dB.
+
+Noise figure over 5.5 dB at the hot crossings
+---------------------------------------------
+
+With the first circuit the noise bench read 5.49 dB at ff_hot and 5.80 dB at ss with low resistors, 1.62 V and 105 C (a crossing outside the five corners). The breakdown of .noise at that crossing gave M2 42% of the device noise, R1 16%, the followers 18%, their tails 10% and R2 7%. The gain in front of the loads and followers was too low for them. The resistor unit was lengthened from 4.25 to 5.6 um (R1 196 ohm, R2 78 ohm with ten units), and the follower tails from 1 to 2 um, together with their reference diode. The crossing then read 5.21 dB and ff_hot 4.94 dB on the schematic. With the longer unit alone, S11 reached -7.03 dB at ff with high resistors, 1.62 V and 105 C, which the M1 cascode below mended.
+
+Gain imbalance following the supply
+-----------------------------------
+
+The gain imbalance changed sign between the slow corners at 1.62 V (OUTN up to 2.3 dB above OUTP) and the fast corners at 1.98 V (OUTP up to 2.3 dB above OUTN), at the same process. M1 sat at a drain-source voltage near 1.4 V, which follows VDD, while its diode-connected replica sat near 0.6 V, so drain-induced barrier lowering moved the M1 current with the supply and the replica did not. M1 now has a cascode (M1C, gate on VCAS) and its replica a cascode finger, as M2 had already. The imbalance is then 0.3 to 1.0 dB at every corner and crossing, the phase imbalance fell from about 10 to 6 degrees, and S11 improved by 0.7 dB because R1 no longer loads the input through the output resistance of M1.
+
+gm3 null lost with the longer resistor unit
+-------------------------------------------
+
+With R2 at 78 ohm the gm3 bench found no null at ss_cold and ff_cold. The larger swing at DN drives the cascode node harder, which adds negative gm3 to the pair. M3 went from 40 to 52 unit fingers, and the nulls returned at codes 4 to 5 at tt, ss_cold, ss_hot and ff_cold. At ff_hot the summed gm3 now crosses zero at code 7, above the range of 1 to 6.
+
+VG1 overshoot from the cascoded replica
+---------------------------------------
+
+With the M1 replica under a cascode finger on VCAS, the function bench at ss_cold read a READY margin of -51 ns. VCAS charges its 2 pF bypass from a 50 uA branch for tens of ns after PD falls. Until it arrives the replica cascode is starved, the mirror drives VG1 up to about 1.2 V, M1 conducts twice its final current, and the bump on RF_IN reaches G2 through Cc2. The replica cascodes now take VCR, the diode node ahead of the VCAS filter, which settles within the precharge.
+
+Reference settling through the VBF filter
+-----------------------------------------
+
+With a choke of 1 ohm at DC the function bench at ss_hot read a READY margin of -38 ns with the 2 um tails. In power-down VBF rests at VDD. After PD falls, VBF and the gates of the tails discharge through the 9.5 kohm filter resistor into the reference diode, which carries up to 70% more than IREF, so every mirror runs high for about 200 ns. The filter resistor is now 1.3 kohm, which still leaves a corner far below 1 GHz.
+
+READY too early at ss_cold after the precharge
+-----------------------------------------------
+
+With the changes above the margin at ss_cold was still 33 ns. G2 leaves the precharge up to 12 mV from its final value and recovers through RB2 and Cc2 (about 70 ns). A longer precharge (6 cycles) gained only 24 ns, and a larger cascode bias current made it worse. The settle phase now lasts 12 cycles instead of 8, so READY rises 19 cycles after EN (594 ns) and the margin is at least 158 ns at every corner, also with a choke of 1 ohm at DC.
+
+READY high during the supply ramp
+---------------------------------
+
+With the margin taken from every rise of READY from the start of the run (READY above half of the instantaneous VDD), the function bench read -509 to -662 ns at the five corners. During the ramp with EN low, READY rose to 0.35 to 0.66 V and stayed above half of VDD for 49 to 115 ns (counted from VDD = 0.1 V). Below the thresholds of the flip-flops and the output stage, the unloaded output settles at a capacitive divide of the ramp. READY and PD_B now leave the sequencer through sky130_fd_sc_hd__nor4b_1 gates with EN on the inverted input and the two spare inputs tied low, and PD through a nand2 with EN. READY then peaks at 0.16 to 0.27 V during the ramp, and the margins are positive at every corner.
+
+An AND gate did not hold READY low
+----------------------------------
+
+The first fix gated READY with sky130_fd_sc_hd__and2_1 (READY = register AND EN). READY still peaked at 0.30 to 0.55 V during the ramp and the margins stayed at -509 to -663 ns. A stand-alone deck at the corners found an unloaded and2_1 at 0.60 to 0.64 of the ramp and a nor4b_1 with its spare pull-downs tied low at 0.28 to 0.32, which is why the NOR form was kept. READY also carries a 10 fF wire estimate now.
+
+Node between M1 and its cascode floating in power-down
+------------------------------------------------------
+
+The standby bench at ff_hot on the extracted core counted one floating net, d1 at 0.17 V. In power-down the gates of both M1 and M1C are clamped to VSS, so nothing holds the node between them. A clamp on PD (XMD1, like the one on cx) now pulls d1 to VSS, and the bench reads 0 floating nets and 1.68 uA.

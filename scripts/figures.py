@@ -15,7 +15,8 @@ EDGE_TOLERANCE = 1e-6
 SETTLING_TOLERANCE = 0.02
 POINTS_PER_PERIOD = 64
 MIN_PERIODS = 4
-FUNCTION_COLUMNS = ("en", "ready", "dropp", "dropn", "refp", "refn", "outp", "outn", "rfin")
+FUNCTION_COLUMNS = ("en", "ready", "vdd", "dropp", "dropn", "refp", "refn", "outp", "outn", "rfin")
+MIN_SUPPLY = 0.1
 FUNCTION_MARKS = ("vdd", "tone_start", "tone_settle", "tone_stop", "tone_freq")
 
 
@@ -223,6 +224,23 @@ def tone_amplitude(time, signal, freq, start, stop):
     return 2 * abs(np.dot(samples, bin_phase)) / count
 
 
+def high_rises(time, signal, supply, min_supply=MIN_SUPPLY):
+    """Times where signal rises above half of the instantaneous supply."""
+    # below min_supply the comparison is numerical noise against 0 V
+    kept = supply >= min_supply
+    excess = signal - supply / 2
+    high = excess >= 0
+
+    rises = []
+    for index in np.flatnonzero(kept & high):
+        if index == 0 or not kept[index - 1]:
+            rises.append(float(time[index]))
+        elif not high[index - 1]:
+            before, after = excess[index - 1], excess[index]
+            rises.append(float(time[index - 1] + (time[index] - time[index - 1]) * -before / (after - before)))
+    return rises
+
+
 def function_figures(columns, marks):
     """wake_ns, ready_margin_ns, gain_db and the times behind them."""
     time = columns["time"]
@@ -234,11 +252,13 @@ def function_figures(columns, marks):
     t_en = rising_crossing(time, columns["en"], vdd / 2)
     if t_en is None:
         raise FigureError("EN never rises through vdd/2")
-    t_ready = rising_crossing(time, columns["ready"], vdd / 2, after=t_en)
-    if t_ready is None:
-        raise FigureError("READY never rises through vdd/2 after EN")
     if t_en >= tone_start:
         raise FigureError(f"EN rises at {t_en:.6g} s, not before tone_start")
+    rises = high_rises(time, columns["ready"], columns["vdd"])
+    after_en = [rise for rise in rises if rise >= t_en]
+    if not after_en:
+        raise FigureError("READY never rises through vdd/2 after EN")
+    t_ready = after_en[0]
 
     # settling of the load drops
     window = (time >= t_en) & (time <= tone_start)
@@ -262,10 +282,11 @@ def function_figures(columns, marks):
 
     return {
         "wake_ns": (t_ready - t_en) * 1e9,
-        "ready_margin_ns": (t_ready - t_last) * 1e9,
+        "ready_margin_ns": (rises[0] - t_last) * 1e9,
         "gain_db": 20 * math.log10(output / source),
         "t_en": t_en,
         "t_ready": t_ready,
+        "rises": rises,
         "settled": settled,
     }
 
@@ -320,6 +341,9 @@ def run_function(folder, args):
     figures = {name: result[name] for name in ("gain_db", "wake_ns", "ready_margin_ns")}
     settled = result["settled"]
     notes = [f"EN rises at {result['t_en'] * 1e9:.3f} ns, READY at {result['t_ready'] * 1e9:.3f} ns"]
+    early = [rise for rise in result["rises"] if rise < result["t_ready"]]
+    if early:
+        notes.append("READY above vdd/2 before that at " + ", ".join(f"{rise * 1e9:.3f}" for rise in early) + " ns")
     notes += [f"drop across {load} within 2% from {time * 1e9:.3f} ns" for load, time in settled.items()]
     return figures, notes
 

@@ -239,27 +239,30 @@ T_READY = 303 * NS
 REF_P, REF_N = 0.6, 0.5
 
 
-def function_grid(stop):
+def function_grid(stop, ready_at):
     """Non-uniform times, coarse before the tone and fine during it."""
     rng = np.random.default_rng(7)
     coarse = np.cumsum(rng.uniform(0.1, 0.3, 2000)) * NS
     coarse = coarse[coarse < TONE_START]
     fine = TONE_START + np.cumsum(rng.uniform(0.005, 0.015, 8000)) * NS
     fine = fine[fine < stop]
-    knots = np.array([0, 10, 11, 300, 306]) * NS
+    knots = np.concatenate((np.array([0, 2, 4, 6, 7, 8, 10, 11]) * NS, [ready_at, ready_at + 6 * NS]))
     times = np.concatenate((knots, coarse, [TONE_START], fine, [stop]))
-    times = times[(times <= 300 * NS) | (times >= 306 * NS)]
+    times = times[(times <= ready_at) | (times >= ready_at + 6 * NS)]
     return np.unique(times)
 
 
-def function_case(tau_p=50 * NS, tau_n=60 * NS, ready=True, stop=440.7 * NS):
-    time = function_grid(stop)
+def function_case(tau_p=50 * NS, tau_n=60 * NS, ready=True, stop=440.7 * NS, ready_at=300 * NS, glitch=0.0):
+    """Supply ramp to 8 ns, EN at 10.5 ns, READY at ready_at + 3 ns; glitch is the peak of a
+    READY pulse from 2 to 7 ns, rising to it from 0 V between 2 and 4 ns."""
+    time = function_grid(stop, ready_at)
     rng = np.random.default_rng(11)
     after = time >= T_EN
     decay = lambda tau: np.exp(-(time - T_EN) / tau)
     tone = np.where(time >= TONE_START, np.sin(2 * np.pi * TONE_FREQ * (time - TONE_START)), 0.0)
     shifted = np.where(time >= TONE_START, np.sin(2 * np.pi * TONE_FREQ * (time - TONE_START) + 1.0), 0.0)
     junk = np.where((time >= TONE_START) & (time < TONE_START + TONE_SETTLE), 0.3, 0.0)
+    pulse = np.interp(time, np.array([0, 2, 4, 6, 7]) * NS, [0, 0, glitch, glitch, 0])
 
     # R1 settles from below and R2 from above. The tone swings both by 10%.
     dropp = np.where(after, REF_P * (1 - decay(tau_p)), 0) + 0.1 * REF_P * tone
@@ -267,8 +270,8 @@ def function_case(tau_p=50 * NS, tau_n=60 * NS, ready=True, stop=440.7 * NS):
     columns = {
         "time": time,
         "en": VDD * np.clip((time - 10 * NS) / NS, 0, 1),
-        "ready": VDD * np.clip((time - 300 * NS) / (6 * NS), 0, 1) * ready
-        + VDD * ((time >= 2 * NS) & (time <= 4 * NS)),
+        "ready": VDD * np.clip((time - ready_at) / (6 * NS), 0, 1) * ready + pulse,
+        "vdd": VDD * np.clip(time / (8 * NS), 0, 1),
         "dropp": dropp,
         "dropn": dropn,
         "refp": REF_P + 1e-7 * rng.standard_normal(time.size),
@@ -326,6 +329,95 @@ def test_function_drops_settled_from_enable():
     columns["dropn"] = np.full(columns["time"].size, REF_N)
     result = figures.function_figures(columns, marks)
     assert result["ready_margin_ns"] == pytest.approx(result["wake_ns"], abs=1e-9)
+
+
+def glitch_rise(peak):
+    """Crossing of the glitch ramp (0 V at 2 ns to peak at 4 ns) through half the supply ramp."""
+    low, high = VDD * 2 / 8, VDD * 4 / 8
+    return 2 * NS + 2 * NS * (low / 2) / (peak - high / 2 + low / 2)
+
+
+@pytest.mark.parametrize("peak", [0.9, 0.7])
+def test_function_powerup_glitch_gives_negative_margin(peak):
+    # 0.7 V is above half of the 0.9 V supply at 4 ns but below half of the settled 1.8 V
+    result = figures.function_figures(*function_case(glitch=peak))
+    assert result["rises"][0] == pytest.approx(glitch_rise(peak), abs=1e-15)
+    assert result["ready_margin_ns"] == pytest.approx((glitch_rise(peak) - settling(50 * NS)) / NS, abs=0.01)
+    assert result["ready_margin_ns"] < 0
+    assert result["wake_ns"] == pytest.approx((T_READY - T_EN) / NS, abs=1e-6)
+
+
+def test_function_glitch_below_half_supply_is_not_a_rise():
+    result = figures.function_figures(*function_case(glitch=0.4))
+    assert result["rises"] == [pytest.approx(T_READY, abs=1e-15)]
+    assert result["ready_margin_ns"] == pytest.approx((T_READY - settling(50 * NS)) / NS, abs=0.01)
+
+
+def test_function_ready_before_settling_gives_negative_margin():
+    result = figures.function_figures(*function_case(ready_at=150 * NS))
+    assert result["wake_ns"] == pytest.approx((153 * NS - T_EN) / NS, abs=1e-6)
+    assert result["ready_margin_ns"] == pytest.approx((153 * NS - settling(50 * NS)) / NS, abs=0.01)
+    assert result["ready_margin_ns"] < 0
+
+
+def test_function_margin_takes_the_earliest_rise():
+    result = figures.function_figures(*function_case(ready_at=150 * NS, glitch=0.9))
+    assert result["rises"] == pytest.approx([glitch_rise(0.9), 153 * NS], abs=1e-15)
+    assert result["ready_margin_ns"] == pytest.approx((glitch_rise(0.9) - settling(50 * NS)) / NS, abs=0.01)
+
+
+def test_function_falling_ready_is_not_a_rise():
+    columns, marks = function_case()
+    columns["ready"] = VDD - columns["ready"]
+    with pytest.raises(figures.FigureError, match="READY never rises"):
+        figures.function_figures(columns, marks)
+
+
+# supply floor, first kept sample high, first sample high, falling edge, level exactly half
+@pytest.mark.parametrize("supply, ready, rises", [
+    ([0, 0.05, 0.2, 0.4, 0.6], [0, 0.05, 0, 0, 0.5], [3.5]),
+    ([0, 0.05, 0.2, 0.4, 0.6], [0, 0, 0.15, 0.15, 0.15], [2.0]),
+    ([1.8] * 5, [1.8, 1.8, 0, 0, 1.8], [0.0, 3.5]),
+    ([1.8] * 5, [1.8, 1.8, 1.8, 0, 0], [0.0]),
+    ([1.8] * 5, [0, 0, 0.45, 0.9, 1.8], [3.0]),
+])
+def test_high_rises(supply, ready, rises):
+    time = np.arange(5.0)
+    assert figures.high_rises(time, np.array(ready), np.array(supply)) == pytest.approx(rises, abs=1e-12)
+
+
+def test_function_typed_case_from_command_line():
+    # ready crosses half the supply ramp at 40 + 20 * 0.18 / 0.51 ns, R2 enters its band
+    # at 592 ns, EN crosses at 250.5 ns and the wake-up edge at 701 ns
+    result = subprocess.run([sys.executable, str(SCRIPT), "function", "--dir", str(CASES / "function")],
+                            capture_output=True, text=True, cwd=ROOT, timeout=60)
+    assert result.returncode == 0, result.stderr
+    values = parse_figures(result.stdout)
+    assert values == pytest.approx({"gain_db": 20.0, "wake_ns": 450.5,
+                                    "ready_margin_ns": 40 + 20 * 0.18 / 0.51 - 592}, abs=1e-3)
+    notes = [line for line in result.stdout.splitlines() if "=" not in line]
+    assert notes == ["EN rises at 250.500 ns, READY at 701.000 ns", "READY above vdd/2 before that at 47.059 ns",
+                     "drop across R1 within 2% from 495.200 ns", "drop across R2 within 2% from 592.000 ns"]
+
+
+def good_function_text():
+    return (CASES / "function" / "function.dat").read_text().splitlines()
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda lines: [lines[0].replace(" vdd ", " vcc ")] + lines[1:], "no column 'vdd'"),
+    (lambda lines: lines[:5] + [lines[5].replace("e-08", "e-O8", 1)] + lines[6:], "line 6 has a non-numeric"),
+    (lambda lines: lines[:5] + [lines[5].rsplit(maxsplit=1)[0]] + lines[6:], "line 6 has 10 fields"),
+])
+def test_function_garbled_data_fails(tmp_path, capsys, edit, message):
+    (tmp_path / "function.dat").write_text("\n".join(edit(good_function_text())) + "\n")
+    (tmp_path / "function.marks").write_text((CASES / "function" / "function.marks").read_text())
+    fails(["function", "--dir", str(tmp_path)], capsys, message)
+
+
+def test_function_missing_data_fails(tmp_path, capsys):
+    (tmp_path / "function.marks").write_text((CASES / "function" / "function.marks").read_text())
+    fails(["function", "--dir", str(tmp_path)], capsys, "function.dat: file not found")
 
 
 def test_tone_amplitude_whole_periods_only():

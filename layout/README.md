@@ -1,0 +1,102 @@
+# Drawn core
+
+The core `kisbal_core` (M1 to the followers) is drawn by `kisbal_core.py` with the klayout.db module, from the kit's layers only, because the kit's KLayout PCells need gdsfactory. `make layout` writes `build/layout/kisbal_core.gds`, and `signoff/kisbal_core.toml` checks it with Magic and KLayout DRC, Netgen LVS and a capacitance extraction, then runs the ac bench on the extracted core at every corner. `make layout-plot` renders the GDS to `doc/plots/kisbal_core_layout.png`.
+
+## Floor plan
+
+| Region | Contents |
+|---|---|
+| bottom | Cc2 and Cc3 as two rows of MIM units (20.785 um square). Cc3 takes the middle of the upper row, so its met3 plate lies under M3; Cc2 surrounds it. The top plates are joined on met4 and rise to M1 at the left edge. |
+| middle left | M1 beside the rf_in label, and its cascode M1C in the row above. Both rows have a dummy finger at each end and gates contacted at both ends. Their d1 straps are joined by met3 ties. The clamp on d1 sits below M1, level with the clamp on cx, and reaches the middle d1 tie through a met2 stub. |
+| middle | M3, then two rows of M2, MC and M2 that share their cx columns, with a dummy finger at each row end. M2 and MC gates are contacted at both ends. The clamp on cx sits at the end of M3. |
+| top left | R1 and R2, one row of res_high_po units interdigitated about a common centroid, with a dummy at each end tied to vdd at both heads. |
+| right | One column per output: the tail in three rows and its clamp, the follower in an isolated p-well whose p-tap ring is tied to the source, and the drain switch in an n-well joined to the well's ring. |
+
+A p-tap ring on vss surrounds the core, and a p-tap strip runs below the rows from one side of the ring to the other. Every vss tap must reach the ring through metal, because signoff fails a device whose net is joined only through the substrate.
+
+The load row reads R2 R1 R2 R2 R2 R1 R2 R2 R1 R2 R2 R2 R1 R2 between its dummies. Both resistors have their centroid in the middle of the row, and the mean squared distance from it is the same for both (16.25 unit pitches squared), so a linear gradient and a parabolic one both cancel in the ratio of R1 to R2.
+
+The tails at l = 2 um are too wide for two rows under the follower well. Their 26 fingers are split 8, 9 and 9, with the shortest row at the bottom, so the clamp fits beside it.
+
+## Layers
+
+| Layer | Use |
+|---|---|
+| li, met1 | source and drain columns, gate bars, taps |
+| met2 | one strap per net along each transistor row, gate bars, vdd |
+| met3 | vertical ties between rows, g2 strap over the MIM array, MIM bottom plates |
+| met4 | dp and dn lines over the lower resistor heads, pd and vbf lines, the vcas link from M1C to the MC ties, MIM top plates |
+
+The pd line starts at the gate of the d1 clamp and runs over M3 to the cx clamp and on to both output columns, so the two clamps below the rows must stay at one height.
+
+The dp and dn lines are drawn equally long and side by side, so that their extracted capacitances scale with the loads: C(dp) R1 and C(dn) R2 must stay within 20% of each other.
+
+## Ports
+
+| Port | Layer | Label on |
+|---|---|---|
+| rf_in | met4 | the stack on the M1 source strap |
+| vg1 | met3 | the tie of the M1 gate bars |
+| g2 | met3 | the strap over the MIM array |
+| g3 | met2 | the riser from the Cc3 plate |
+| vcas | met3 | a tie of the MC gate bars |
+| vbf | met4 | the line over both tails |
+| pd | met4 | the line over the clamps |
+| outp, outn | met3 | a tie of the follower sources |
+| vdd | met1 | the bus across the top |
+| vss | met1 | the substrate ring |
+
+The internal net d1 has no label.
+
+## Device counts
+
+The counts at the top of the script follow `circuits/kisbal_core.spice`. M2 and MC must be multiples of 4, so that each row holds an odd M2 run at each end and an even MC run between them. M3 must be even and the followers a multiple of 4. The tail fingers are shared out over `TAIL_ROWS` rows, the bottom row taking the fewest. The MIM unit and the unit counts of Cc2 and Cc3 keep each capacitor's area within 1% of the schematic's.
+
+## Unit devices
+
+`make layout-units` draws each unit device alone (`--units build/layout/units`) and runs DRC, LVS and extraction on them against `units/units.spice` through `units/units.toml`. The configuration's corners are there only because the kind requires them, since nothing is simulated.
+
+| Cell | Contents |
+|---|---|
+| unit_nfet | two nfet fingers (w 4, l 0.15) with both gate bars and a dummy at each end |
+| unit_tail | two tail fingers (w 4, l 2) |
+| unit_input | M1 and M1C at full size, as drawn in the core, with their d1 ties and the d1 clamp |
+| unit_cascode | a short M2, MC, M2 row that shares cx |
+| unit_clamp | the single nfet (w 1, l 0.15) of the clamps |
+| unit_pfet | two pfet fingers (w 4, l 0.18) in an n-well |
+| unit_follower | two nfet fingers in an isolated p-well, body on the source |
+| unit_resistor | a res_high_po unit (w 2.85, l 5.6) between two dummies |
+| unit_mim | two MIM units on one plate, matched to one capacitor of equal area |
+
+Every unit passes Magic and KLayout DRC and matches its schematic. Magic extracts the resistor unit as res_high_po_2p85 with l = 5.6 and the tail fingers with l = 2.
+
+## Results
+
+These figures come from `signoff run signoff/kisbal_core.toml` and `signoff extract signoff/kisbal_core.toml kisbal_core` on the drawn core. DRC is clean in Magic and KLayout, and LVS matches.
+
+| Corner | Gain (dB) | S11 (dB) | Gain imbalance (dB) | Phase imbalance (deg) |
+|---|---|---|---|---|
+| tt | 17.56 | -8.09 | 0.42 | 6.8 |
+| ss_cold | 18.75 | -7.94 | 0.25 | 9.3 |
+| ss_hot | 15.65 | -7.94 | 0.54 | 8.6 |
+| ff_cold | 17.92 | -8.16 | 0.87 | 4.3 |
+| ff_hot | 15.43 | -8.21 | 0.96 | 5.3 |
+
+The core covers 10,139 um2 and carries 1,619 fF of extracted wiring capacitance. The extracted capacitance on each net, couplings to other nets included, is:
+
+| Net | fF | Net | fF |
+|---|---|---|---|
+| rf_in | 396.8 | g2 | 389.8 |
+| dp | 84.9 | g3 | 156.2 |
+| dn | 194.9 | outp | 162.9 |
+| d1 | 55.3 | outn | 161.5 |
+| cx | 263.4 | | |
+
+Most of rf_in and g2 is the coupling between the MIM plates (247 fF from rf_in to g2), and the largest part of cx is its coupling to dn along the MC runs (93 fF). C(dp) R1 is 16.6 ps against 15.2 ps for C(dn) R2 (R1 = 196 ohm, R2 = 78 ohm), 9% apart.
+
+## Planted faults
+
+| Patch | Change | Caught by |
+|---|---|---|
+| `tests/faults/r2_unit_on_dp.patch` | one R2 unit's lower head on dp, so R1 has five units and R2 nine | LVS in `signoff/kisbal_core.toml` |
+| `tests/faults/r1_unit_missing.patch` | one R1 unit gone from the schematic and from the layout | the gain imbalance row in `signoff/kisbal.toml`, which simulates the extracted core |
