@@ -2,7 +2,7 @@ PDK_ROOT ?= /opt/pdk
 CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-TYPICAL_BENCHES := ac noise function standby gm3 noise_check s11_check
+TYPICAL_BENCHES := ac noise function standby noise_check s11_check
 
 .PHONY: all seq typical test unit signoff plots clean
 
@@ -59,8 +59,11 @@ clean:
 	rm -rf build
 
 # transistor two-tone runs of IIP3 against trim code, outside CI, three runs at a time;
-# every run gets its own --out, because signoff refuses a second run in a bench's default folder
+# every run gets its own --out, because signoff refuses a second run in a bench's default folder.
+# A run takes about 3.5 minutes on the schematic and over 15 on the extracted core, which is the
+# records bench's limit, so the schematic is the default (TWOTONE_VIEW= runs the extraction).
 TWOTONE_CONFIG := signoff/records/kisbal_records.toml
+TWOTONE_VIEW := --schematic
 TWOTONE_CORNERS := ss_cold ss_hot ff_cold ff_hot
 TWOTONE_CODES := 0 2 4 6
 TWOTONE_RUNS := $(addprefix tt_code,0 1 2 3 4 5 6 7) \
@@ -76,7 +79,7 @@ twotone: seq
 
 build/twotone/%.seconds:
 	@start=$$(date +%s); \
-	signoff sim $(TWOTONE_CONFIG) twotone -j 1 --corner $(firstword $(subst _code, ,$*)) \
+	signoff sim $(TWOTONE_CONFIG) twotone -j 1 $(TWOTONE_VIEW) --corner $(firstword $(subst _code, ,$*)) \
 		--at code=$(lastword $(subst _code, ,$*)) --out build/twotone/$* > build/twotone/$*.log 2>&1; \
 	status=$$?; \
 	echo $$(($$(date +%s) - start)) > $@; \
@@ -135,3 +138,44 @@ build/records/crossings/%.txt:
 	signoff sim signoff/records/kisbal_records.toml $$bench --corner $$corner --samples 0 -j 1 \
 		--out build/records/crossings/$* > build/records/crossings/$*.log 2>&1; \
 	grep "^$$bench $$corner:" build/records/crossings/$*.log > $@.part && mv $@.part $@
+
+# share of each device in the output noise at the worst corner, on the schematic, outside CI
+BREAKDOWN_CORNER := ff_hot
+BREAKDOWN_GROUPS := --group "M2=xcore\.xm2$$" --group "R1=xcore\.xr1[a-z]$$" --group "R2=xcore\.xr2[a-z]$$" \
+	--group "followers=xcore\.xmf[pn]$$" --group "follower tails=xcore\.xmt[pn]$$" --group "M3=xcore\.xm3$$" \
+	--group "M1 and M1C=xcore\.xm1c?$$" --group "MC=xcore\.xmc$$" --group "board choke=^xchoke" \
+	--group "bias and trim=xdut\.x(bias|trim)\." --group "output loads=xload"
+
+.PHONY: noise-breakdown
+
+noise-breakdown: seq
+	rm -rf build/records/noise_breakdown
+	mkdir -p build/records/noise_breakdown
+	signoff sim signoff/kisbal.toml noise --corner $(BREAKDOWN_CORNER) --schematic -j 1 \
+		--out build/records/noise_breakdown > build/records/noise_breakdown.log 2>&1
+	cd build/records/noise_breakdown/spec/noise/$(BREAKDOWN_CORNER) && \
+		sed 's/^noise v(outp,outn) vsrc lin 1 1e9 1e9$$/noise v(outp,outn) vsrc lin 1 1e9 1e9 1\nsetplot noise1\nprint all > densities.txt/' \
+			run.sp > breakdown.sp && \
+		grep -q "^print all > densities.txt" breakdown.sp && \
+		echo "set ngbehavior=hsa" > .spiceinit && \
+		ngspice -b breakdown.sp > breakdown.log 2>&1
+	$(PYTHON) scripts/noise_breakdown.py build/records/noise_breakdown/spec/noise/$(BREAKDOWN_CORNER)/densities.txt \
+		$(BREAKDOWN_GROUPS) > build/records/noise_breakdown.txt
+	cat build/records/noise_breakdown.txt
+
+# summed gm3 of the common-source pair against the M3 gate bias, schematic core, outside CI
+GM3_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+
+.PHONY: gm3
+
+gm3: seq
+	rm -rf build/records/gm3 build/records/gm3.txt
+	mkdir -p build/records/gm3
+	@for corner in $(GM3_CORNERS); do \
+		signoff sim signoff/records/kisbal_records.toml gm3 --corner $$corner --schematic -j 1 \
+			--out build/records/gm3/$$corner > build/records/gm3/$$corner.log 2>&1; \
+		grep "^gm3 $$corner\|^row" build/records/gm3/$$corner.log >> build/records/gm3.txt \
+			|| echo "gm3 $$corner: no result" >> build/records/gm3.txt; \
+	done
+	cat build/records/gm3.txt
+	@! grep -q "no result" build/records/gm3.txt

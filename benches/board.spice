@@ -34,8 +34,9 @@ xout iref bias vdrv vdrv sky130_fd_pr__pfet_01v8 w=40 l=2 nf=4 ad=5.8 as=6.96 pd
 xbuf in vss vss vdrv vdrv out sky130_fd_sc_hd__buf_2
 .ends board_driver
 
-* datasheet trim code of each corner, looked up from the supply and the temperature
-.func datasheet_code(celsius, supply) {supply < 1.7 ? (celsius < 0 ? 6 : 5) : (supply > 1.9 ? (celsius < 0 ? 3 : 0) : 4)}
+* datasheet trim code, a function of the supply and the temperature so that a corner can get its own;
+* the transistor two-tone sweep put the highest IIP3 at code 0 at all five corners
+.func datasheet_code(celsius, supply) {0}
 
 * static trim pins; a negative code takes the datasheet code
 .subckt board_code trim2 trim1 trim0 vdrv vss code=-1

@@ -107,3 +107,63 @@ The second review read the plan and the specification again and worked four case
      - tests/test_figures.py (a 1 us drift gives a negative margin), row ready_after_settling
 
 The power-down table of the plan changed with RC3: IREF and VBF now rest at the pin's rail rather than at VSS, and the foot nodes under the reference and its mirror are pulled to VDD.
+
+Review of the first circuit
+---------------------------
+
+The third review read the netlists, the benches and the waveforms of a clean run of the first complete circuit, and ran independent decks at the crossings of the ranges and whole-circuit two-tone tests. Each finding was checked and fixed or given a run as below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - RV1
+     - READY follows VDD during the supply ramp with EN low and stays above half of it for 54 to 122 ns, which the READY margin missed because it looked only after EN.
+     - high
+     - READY and PD_B leave the sequencer through sky130_fd_sc_hd__nor4b_1 gates with EN on the inverted input and the spare inputs tied low, PD through a nand2 with EN. An and2_1 was tried first and did not hold READY low (design failures). READY carries a 10 fF wire estimate.
+     - ready_margin_ns now counts every rise of READY above half of the instantaneous VDD from the start of the run (tests/test_figures.py has a synthetic power-up glitch that gives a negative margin). With the old sequencer the function bench read -509 to -662 ns at the five corners. Rows ready_after_settling and ready_after_settling_low_dcr at every corner.
+   * - RV2
+     - With the core simulated from its layout, a fault patched into the core's schematic alone changes nothing that is simulated.
+     - high
+     - The planted fault r1_unit_missing removes the unit from circuits/kisbal_core.spice and from the layout script, and its entry rebuilds the layout (``make layout``).
+     - fault check of signoff/kisbal.toml (gain_imbalance); in a copy with the patch the extracted core gave 3.08 dB at ff_cold against 0.87 dB without it
+   * - RV3
+     - A model true to the transistors amplifies before READY, because the bias settles about 12 cycles earlier.
+     - high
+     - The logic bench checks that the outputs rest until PD falls and that the gain is within 1 dB of its fitted value from READY on.
+     - not built yet: the logic bench and the model are on the pending list
+   * - RV4
+     - Every bench ran trim code 4 while the datasheet shipped other codes per corner.
+     - medium
+     - One table, the function datasheet_code in benches/board.spice, gives the code from the supply and the temperature, and every bench takes it (a negative code parameter). The two-tone sweep of RV9 set the code to 0 at every corner.
+     - every row at every corner; the gm3 bench writes the code it ran
+   * - RV5
+     - No simulation carries gate resistance, and its noise at the gate of M2 is not cancelled.
+     - medium
+     - Every nfet finger row of the drawn core has a gate bar at both ends. ``make noise-gate`` runs the schematic noise deck again with series gate resistors (M1 and M1C 7.5 ohm, M2 and MC 2 ohm, M3 3.5 ohm, followers 2.5 ohm each, twice the distributed poly resistance of fingers contacted at both ends).
+     - row noise_figure at every corner; the gate-resistance run adds 0.09 to 0.11 dB (datasheet, noise)
+   * - RV6
+     - One device per finger makes the extracted core several times slower in the transient benches.
+     - medium
+     - The function deck keeps its settled copy of the analog cells, and CI time was measured with the extracted core.
+     - .ci/run on a clean clone (README)
+   * - RV7
+     - With low resistors at 105 C the noise figure reached 5.6 dB at ss and 1.98 V.
+     - high
+     - A longer load unit (R1 196 ohm, R2 78 ohm), 2 um follower tails and a cascode on M1 (design failures).
+     - ``make crossings`` at twelve crossings (datasheet); worst noise figure 5.25 dB on the extracted core at ss, low resistors, 1.62 V, 105 C
+   * - RV8
+     - The gain imbalance at the slow corners was 2.28 dB, 0.22 dB from the limit, while mismatch spread it by up to 0.8 dB at tt only.
+     - medium
+     - The cascode on M1 and its replica removed the supply dependence of the M1 current, so the systematic imbalance is 1.0 dB or less at every corner and crossing.
+     - rows gain_imbalance_mismatch_slow and phase_imbalance_mismatch_slow (20 samples at ss_cold and ss_hot)
+   * - RV9
+     - Whole-circuit IIP3 is highest at code 0, and the static gm3 predicts an IIP3 19 dB too high, because most of the IM3 comes from second-order interaction.
+     - medium
+     - The datasheet code of each corner comes from the whole-circuit two-tone test on transistors (benches/twotone.sp, ``make twotone``).
+     - the sweep of IIP3 against code at five corners (datasheet, linearity); the model is fitted from whole-circuit runs once it is built
