@@ -35,7 +35,7 @@ layout-plot: build/layout/kisbal_core.gds layout/plot.py
 	$(PYTHON_EXE) layout/plot.py $< doc/plots/kisbal_core_layout.png
 
 # every bench at the typical corner, for design work
-typical: seq
+typical: seq layout
 	@for bench in $(TYPICAL_BENCHES); do \
 		signoff sim signoff/kisbal.toml $$bench --corner tt || exit 1; \
 	done
@@ -45,7 +45,7 @@ test: unit signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: seq
+signoff: seq layout
 	@for config in $(CONFIGS); do \
 		signoff run $$config || exit 1; \
 	done
@@ -53,7 +53,7 @@ signoff: seq
 # datasheet curves from the last full sign-off run
 plots:
 	$(PYTHON) scripts/plot_ac.py build/signoff/kisbal/spec/ac doc/plots/ac_corners.png \
-		--label "ac bench, schematic with estimated wire loads, signoff run of the first complete circuit"
+		--label "ac bench, extracted core, signoff run of .ci/run on 2026-12-23"
 
 clean:
 	rm -rf build

@@ -59,7 +59,7 @@ First review
      - Trim steps of 40 mV leave up to 55% of the gm3 of M2 after trim at ss_cold.
      - medium
      - Steps of about 17 mV at tt (15 mV at ss_cold, 18 mV at ff_hot) from a PTAT ladder current (a Widlar pair) through res_high_po units, hung from a replica of the M2 gate.
-     - gm3 bench at every corner, stretch rows gm3_null_code (nearest code within 1 to 6) and gm3_null_iip3; at ff_hot no null exists and both are listed as pending
+     - gm3 bench at every corner (``make gm3``, outside CI since the core is drawn), stretch rows gm3_null_code (nearest code within 1 to 6) and gm3_null_iip3; at ff_hot the null lies at code 7 and is listed as pending
    * - DR10
      - S11 taken after the DC block reads the block as part of the load.
      - medium
@@ -94,7 +94,7 @@ The second review read the plan and the specification again and worked four case
      - No binding row judges the extracted core, so a layout that adds 100 fF at DP could pass while the phase imbalance reaches 17 degrees.
      - high
      - A configuration of kind analog for kisbal_core runs ac, noise, function and standby on the top level with the extracted core, at every corner and to the same limits.
-     - not built yet: the core is not drawn; listed on the pending list
+     - signoff/kisbal.toml simulates every row with the core extracted from its layout, and signoff/kisbal_core.toml (kind analog) runs DRC, LVS and the locked gain row on the drawn core
    * - RC3
      - IREF feeds the NMOS diode directly, so the PD clamp on the mirror gate sinks the 100 uA reference in power-down, which the standby bench did not count.
      - high
@@ -151,7 +151,7 @@ The third review read the netlists, the benches and the waveforms of a clean run
      - One device per finger makes the extracted core several times slower in the transient benches.
      - medium
      - The function deck keeps its settled copy of the analog cells, and CI time was measured with the extracted core.
-     - .ci/run on a clean clone (README)
+     - .ci/run on a clean clone with the extracted core took 21 minutes on 8 cores, of which 8 minutes were the spec rows of signoff/kisbal.toml (README)
    * - RV7
      - With low resistors at 105 C the noise figure reached 5.6 dB at ss and 1.98 V.
      - high

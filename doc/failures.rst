@@ -87,3 +87,23 @@ Node between M1 and its cascode floating in power-down
 ------------------------------------------------------
 
 The standby bench at ff_hot on the extracted core counted one floating net, d1 at 0.17 V. In power-down the gates of both M1 and M1C are clamped to VSS, so nothing holds the node between them. A clamp on PD (XMD1, like the one on cx) now pulls d1 to VSS, and the bench reads 0 floating nets and 1.68 uA.
+
+Two-tone level too high at the slow corners
+-------------------------------------------
+
+The first two-tone runs used -30 and -20 dBm per tone. At ss_cold and ss_hot IM3 rose 3.47 to 3.61 dB per dB, and the IIP3 script refused the run, because -20 dBm lies only about 24 dB below IIP3 there and higher-order terms add to IM3. The levels are now -30 and -25 dBm. At -50 and -40 dBm the slope fell to about 1, because a component locked to the tones sits near -143 dBV at the IM3 bins whatever the level. Tighter tolerances, Gear integration and 1 ps steps did not remove it, and its cause was not found. At -30 dBm IM3 stays at least 42 dB above it.
+
+Two-tone window inside the bias drift
+-------------------------------------
+
+IIP3 moved by up to 0.3 dB with the start of the analysis window, because the gain drifts with a time constant near 85 ns after the tones start and leaks the tones into the IM3 bins. The bench now settles for 300 ns before its window, which leaves IIP3 within 0.02 dB of the settled value at tt, ss_cold and ff_hot.
+
+Extracted-core benches too slow for their limits
+------------------------------------------------
+
+With the core drawn, one device per finger made two benches too slow. A two-tone run on the extracted core took 19 to 20 minutes against the 15 minutes the records bench allowed, so its limit is now 30 minutes and the sweep runs the schematic core by default. The gm3 bench spent more than 16 minutes in gmin stepping at every point of its sweep, so it moved to the records (``make gm3``), where it runs the schematic core.
+
+Layout rule misses in the first drawn core
+------------------------------------------
+
+The first full drawing of the core gave 1308 Magic errors (poly contact to P-diffusion below 0.235 um) because the tap strips between rows sat 0.22 um from the gate contacts, and licon, poly and li errors where dummy pads met the tap over M3. Taps now sit 0.7 um above each row (0.9 um over M3). Row taps that touched the VSS ring only through the substrate were refused by LVS, so every strip now runs into the ring in metal.

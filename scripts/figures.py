@@ -105,12 +105,11 @@ def read_table(path, scale, min_rows=2):
     return Table(path, [names[index] for index in keep], data[:, keep])
 
 
-def read_marks(path, keys):
+def name_values(path):
+    """Line number, name and value of every 'name = number' line of a file."""
     path = Path(path)
     if not path.is_file():
         raise FigureError(f"{path}: file not found")
-
-    marks = {}
     for number, line in enumerate(path.read_text().splitlines(), start=1):
         if not line.strip():
             continue
@@ -122,6 +121,16 @@ def read_marks(path, keys):
             value = math.nan
         if not equals or not name or not math.isfinite(value):
             raise FigureError(f"{path}: line {number} is not 'name = number'")
+        yield number, name, value
+
+
+def read_marks(path, keys):
+    path = Path(path)
+    if not path.is_file():
+        raise FigureError(f"{path}: file not found")
+
+    marks = {}
+    for number, name, value in name_values(path):
         if name in marks:
             raise FigureError(f"{path}: '{name}' is given twice")
         marks[name] = value

@@ -7,6 +7,9 @@ import re
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import figures  # noqa: E402
+
 # noise sources inside one device, summed into the device by ngspice
 SOURCES = {"id", "rd", "rs", "rg", "1overf", "igb", "igd", "igs", "rbdb", "rbpb", "rbpd", "rbps", "rbsb"}
 SUM_TOLERANCE = 0.01
@@ -19,22 +22,14 @@ class BreakdownError(Exception):
 def read_densities(path):
     """Per-device output noise densities (V/sqrt(Hz)) and the total, from 'name = value' lines."""
     path = Path(path)
-    if not path.is_file():
-        raise BreakdownError(f"{path}: file not found")
-
     devices, total = {}, None
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
-        if not line.strip():
-            continue
-        name, equals, text = line.partition("=")
-        name = name.strip()
-        try:
-            value = float(text)
-        except ValueError:
-            value = math.nan
-        if not equals or not name or not math.isfinite(value) or value < 0:
-            raise BreakdownError(f"{path}: line {number} is not 'name = value'")
-
+    try:
+        lines = list(figures.name_values(path))
+    except figures.FigureError as error:
+        raise BreakdownError(str(error)) from None
+    for number, name, value in lines:
+        if value < 0:
+            raise BreakdownError(f"{path}: line {number} has a negative density")
         if name == "onoise_spectrum":
             total = value
         elif name.startswith("onoise.m."):

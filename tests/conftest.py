@@ -27,3 +27,13 @@ def assert_fails(result, message):
     assert code != 0
     assert "=" not in out
     assert message in err
+
+
+def edit_line(name, number, old, new):
+    """A case edit that replaces old by new on one line of a file in the case folder."""
+    def edit(folder):
+        lines = (folder / name).read_text().splitlines()
+        assert old in lines[number]
+        lines[number] = lines[number].replace(old, new, 1)
+        (folder / name).write_text("\n".join(lines) + "\n")
+    return edit

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
-from conftest import assert_fails, load_script, parse_figures, run_main
+from conftest import edit_line, assert_fails, load_script, parse_figures, run_main
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "scripts" / "gm3.py"
@@ -221,15 +221,6 @@ def test_no_folder_fails(monkeypatch, capsys):
     code, out, err = run([], capsys)
     assert code != 0
     assert "no run folder" in err
-
-
-def edit_line(name, number, old, new):
-    def edit(folder):
-        lines = (folder / name).read_text().splitlines()
-        assert old in lines[number]
-        lines[number] = lines[number].replace(old, new, 1)
-        (folder / name).write_text("\n".join(lines) + "\n")
-    return edit
 
 
 def drop_field(name, number):

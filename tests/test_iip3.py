@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
-from conftest import assert_fails, load_script, parse_figures, run_main
+from conftest import edit_line, assert_fails, load_script, parse_figures, run_main
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "scripts" / "iip3.py"
@@ -282,15 +282,6 @@ def test_missing_column_fails(tmp_path, capsys, column):
     names = [name for name in ("src", "rfin", "outd") if name != column]
     write_wrdata(tmp_path / "twotone_high.dat", two_tone(-20, 10.0), names)
     fails(tmp_path, capsys, f"no column '{column}'")
-
-
-def edit_line(name, number, old, new):
-    def edit(folder):
-        lines = (folder / name).read_text().splitlines()
-        assert old in lines[number]
-        lines[number] = lines[number].replace(old, new, 1)
-        (folder / name).write_text("\n".join(lines) + "\n")
-    return edit
 
 
 def drop_line(name, start):

@@ -1,11 +1,11 @@
 # kisbal
 
-kisbal is a wideband balun-LNA hard macro for SKY130 at 1.8 V, made for the duty-cycled radio of a wearable patient monitor. It turns a single-ended 50 ohm antenna input into a differential signal for the mixer from 0.4 to 2.4 GHz. A common-gate input device matches the source and gives the in-phase output. An AC-coupled common-source device gives the inverted output and cancels the noise and distortion of the input device. An auxiliary device in weak inversion, biased by a three-bit resistor-ladder trim, nulls the third-order transconductance of the common-source device (derivative superposition). Source followers drive the mixer, and a small sequencer releases the power-down clamps, precharges the bias nodes and raises READY after a fixed count of clock cycles.
+kisbal is a wideband balun-LNA hard macro for SKY130 at 1.8 V, made for the duty-cycled radio of a wearable patient monitor. It turns a single-ended 50 ohm antenna input into a differential signal for the mixer from 0.4 to 2.4 GHz. A common-gate input device under a cascode matches the source and gives the in-phase output. An AC-coupled common-source device gives the inverted output and cancels the noise and distortion of the input device. An auxiliary device in weak inversion, biased by a three-bit resistor-ladder trim, nulls the third-order transconductance of the common-source device (derivative superposition). Source followers drive the mixer, and a small sequencer releases the power-down clamps, precharges the bias nodes and raises READY after a fixed count of clock cycles.
 
 ## Block diagram
 
 ```
- RF_IN --+------------------- M1 (common gate, VG1) ------------ DP --R1-- VDD   DP -> follower -> OUTP
+ RF_IN --+------ M1 (common gate, VG1) -- M1C (VCAS) ---------- DP --R1-- VDD   DP -> follower -> OUTP
          |
        choke      Cc2 -> G2: M2 (common source) -+- MC (VCAS) -- DN --R2-- VDD   DN -> follower -> OUTN
        (board)    Cc3 -> G3: M3 (auxiliary)    --+
@@ -16,32 +16,34 @@ kisbal is a wideband balun-LNA hard macro for SKY130 at 1.8 V, made for the duty
 
 ## Results
 
-Worst case over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot), from the `signoff run signoff/kisbal.toml` that `.ci/run` made on a clean clone of the first complete circuit on 2026-12-22 (SIGNOFF OPEN). Every figure comes from the schematic with estimated wire loads; the core is not drawn yet, so no figure comes from an extracted layout. The model, logic and flow rows are not built yet and are listed in `signoff/pending`.
+Worst case over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) at trim code 0, from the `signoff run signoff/kisbal.toml` that `.ci/run` made on a clean clone on 2026-12-23 (SIGNOFF OPEN, CI took 21 minutes on 8 cores). The core (M1 to the followers) is simulated from its extracted layout (capacitance only), and the bias, trim and sequencer cells from their schematics. The model, logic and flow rows are not built yet and are listed in `signoff/pending`. The drawn core passes `signoff run signoff/kisbal_core.toml` (SIGNOFF PASS: DRC clean in Magic and KLayout, LVS match, gain of the extracted core at least 15.4 dB at every corner) and measures 10,139 um2.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| Differential gain, 0.4 to 2.4 GHz | at least 10 dB | 15.0 dB | ff_hot |
-| S11, 0.4 to 2.4 GHz | at most -7 dB | -7.63 dB | ff_cold |
-| Noise figure at 1 GHz | at most 5.5 dB | 5.44 dB | ff_hot |
-| Noise figure at 1 GHz, typical (stretch) | at most 4 dB | 4.40 dB (missed) | tt |
-| Gain imbalance | at most 2.5 dB | 2.16 dB | ss_hot |
-| Phase imbalance | at most 15 deg | 9.6 deg | ss_hot |
-| Gain imbalance, 20 mismatch samples | at most 2.5 dB | 1.98 dB | tt |
-| Phase imbalance, 20 mismatch samples | at most 15 deg | 10.8 deg | tt |
-| Whole circuit, 1 GHz tone after READY, typical | at least 10 dB | 17.0 dB | tt |
-| Whole circuit, 1 GHz tone after READY | at least 10 dB | 15.3 dB | ff_hot |
-| Wake-up, EN to READY | at most 1000 ns | 468 ns | ss_cold |
-| READY after M1 and M2 currents within 2% | at least 0 ns | 48 ns | ss_hot |
-| Power, typical | at most 24 mW | 20.3 mW | tt |
-| Power-down current, clock running | at most 10 uA | 1.86 uA | ff_hot |
+| Differential gain, 0.4 to 2.4 GHz | at least 10 dB | 15.4 dB | ff_hot |
+| S11, 0.4 to 2.4 GHz | at most -7 dB | -8.04 dB | ss_hot |
+| Noise figure at 1 GHz | at most 5.5 dB | 4.89 dB | ff_hot |
+| Noise figure at 1 GHz, typical (stretch) | at most 4 dB | 3.96 dB | tt |
+| Gain imbalance | at most 2.5 dB | 1.11 dB | ff_cold |
+| Phase imbalance | at most 15 deg | 9.3 deg | ss_cold |
+| Gain imbalance, 20 mismatch samples at tt | at most 2.5 dB | 1.40 dB | tt |
+| Phase imbalance, 20 mismatch samples at tt | at most 15 deg | 7.6 deg | tt |
+| Gain imbalance, 20 mismatch samples at ss_cold and ss_hot | at most 2.5 dB | 1.55 dB | ss_cold |
+| Phase imbalance, 20 mismatch samples at ss_cold and ss_hot | at most 15 deg | 10.9 deg | ss_cold |
+| Whole circuit, 1 GHz tone after READY, typical | at least 10 dB | 18.5 dB | tt |
+| Whole circuit, 1 GHz tone after READY | at least 10 dB | 16.4 dB | ff_hot |
+| Wake-up, EN to READY | at most 1000 ns | 594 ns | ss_cold |
+| READY after M1 and M2 currents within 2% (every rise of READY from power-up) | at least 0 ns | 266 ns | ss_hot |
+| Power, typical | at most 24 mW | 19.9 mW | tt |
+| Power-down current, clock running | at most 10 uA | 1.68 uA | ff_hot |
 | Power-down nets away from the rails | 0 | 0 | every corner |
 | IIP3 at the datasheet trim code (model) | at least -10 dBm | not built | |
 
-The project adds its own rows: the same gain, S11 and power with a choke of 1 ohm at DC, two known-answer checks of the noise-figure and S11 methods, and the gm3 bench (stretch rows). The full table, with every row, is `build/signoff/kisbal/spec/table.md` after a run. Figures of each corner and the trim codes are in [the datasheet](doc/datasheet.rst).
+The project adds its own rows: gain, S11 and READY margin with a choke of 1 ohm at DC (every corner) and power with it at tt, the mismatch rows at the slow corners, and two known-answer checks of the noise-figure and S11 methods. The full table is `build/signoff/kisbal/spec/table.md` after a run. Figures of each corner, the trim code, the crossings, the noise contributors and IIP3 against trim code on transistors are in [the datasheet](doc/datasheet.rst).
 
 ## Use
 
-The main benches at the typical corner (this builds the sequencer netlist first):
+The main benches at the typical corner (this builds the sequencer netlist and the core layout first):
 
 ```
 make typical
@@ -53,18 +55,21 @@ The measurement tests and the whole sign-off on every configuration:
 make test
 ```
 
+Longer runs outside CI write their records under `build/records` and `build/twotone`: `make crossings` (the shortest benches at the crossings of the ranges), `make twotone` (transistor IIP3 against trim code), `make gm3` (summed gm3 of the common-source pair), `make noise-gate` (noise figure with an estimate of gate resistance) and `make noise-breakdown` (noise contributors at ff_hot). The datasheet gives their results and the runs that made them.
+
 ## Tools
 
-The project needs ngspice 45, Yosys with read_slang, Python 3 with NumPy and pytest, the sky130A kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. The last line of `signoff run` gives the verdict, and only SIGNOFF PASS is signed off. Until every part is built, the run ends SIGNOFF OPEN, and `signoff/pending` lists what is not met or not built, with the reason. `.ci/run` installs what it can, builds everything from source and runs `make test`.
+The project needs ngspice 45, Yosys with read_slang, Magic, Netgen, KLayout with its Python module (`$PYTHON_EXE`), Python 3 with NumPy and pytest, the sky130A kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. The last line of `signoff run` gives the verdict, and only SIGNOFF PASS is signed off. Until every part is built, the run ends SIGNOFF OPEN, and `signoff/pending` lists what is not met or not built, with the reason. `.ci/run` installs what it can, builds everything from source and runs `make test`.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | circuits/ | one cell a file (kisbal_core, kisbal_bias, kisbal_trim) and the top level kisbal.spice |
+| layout/ | the script that draws kisbal_core with klayout.db, its unit-device checks and the picture |
 | rtl/ | the sequencer in SystemVerilog |
 | benches/ | ngspice decks and board.spice (choke, source, loads, reference, pin drivers) |
 | scripts/ | synthesis, the SPICE netlister of the sequencer and the measurement scripts |
 | tests/ | tests of the scripts, their cases, and the planted faults |
-| signoff/ | the configuration, the locked limits and the pending list |
+| signoff/ | the configurations (kisbal of kind models, kisbal_core of kind analog), the locked limits, the pending list, and records/ with the configuration of the runs outside CI |
 | doc/ | datasheet, design review, design failures |
