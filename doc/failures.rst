@@ -11,7 +11,7 @@ The first replicas of M1 and M2 were narrow single devices (2 um and 1.75 um) fe
 Reference starved at ss_cold by the IREF switch
 -----------------------------------------------
 
-The first bias cell opened the IREF path with an NMOS switch in series with the pin, gated by PD_B. At ss_cold the switch source sat near 0.8 V with its body at VSS, so 1.62 V on the gate left it below threshold. The pin rose to 1.58 V, every mirror ran starved and the supply current fell to 2.7 mA (gain 8.1 dB, 4.3 mW, READY margin -139 ns). No pass gate can carry a node near 0.8 V at 1.62 V, because |Vtp| is about 1.1 V there. The switch now sits at the foot of the reference diode with VDD on its gate, the foot is pulled to VDD in power-down, and the NMOS mirror gates rise to the pin's rail instead of being clamped. The ac bench at ss_cold then read 18.0 dB of gain.
+The first bias cell opened the IREF path with an NMOS switch in series with the pin, gated by PD_B. At ss_cold the switch source sat near 0.8 V with its body at VSS, so 1.62 V on the gate left it below threshold. The pin rose to 1.58 V, every mirror ran starved and the supply current fell to 2.7 mA (gain 8.1 dB, 4.3 mW, READY margin -139 ns). No pass gate can carry a node near 0.8 V at 1.62 V, because the PMOS threshold is about 1.1 V there. The switch now sits at the foot of the reference diode with VDD on its gate, the foot is pulled to VDD in power-down, and the NMOS mirror gates rise to the pin's rail instead of being clamped. The ac bench at ss_cold then read 18.0 dB of gain.
 
 Drain switches leaking 11 uA at ff_hot
 --------------------------------------
