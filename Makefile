@@ -60,8 +60,8 @@ clean:
 
 # transistor two-tone runs of IIP3 against trim code, outside CI, three runs at a time;
 # every run gets its own --out, because signoff refuses a second run in a bench's default folder.
-# A run takes about 3.5 minutes on the schematic and over 15 on the extracted core, which is the
-# records bench's limit, so the schematic is the default (TWOTONE_VIEW= runs the extraction).
+# A run takes about 3.5 minutes on the schematic and about 20 on the extracted core, so the
+# schematic is the default (TWOTONE_VIEW= runs the extraction).
 TWOTONE_CONFIG := signoff/records/kisbal_records.toml
 TWOTONE_VIEW := --schematic
 TWOTONE_CORNERS := ss_cold ss_hot ff_cold ff_hot
@@ -71,7 +71,7 @@ TWOTONE_RUNS := $(addprefix tt_code,0 1 2 3 4 5 6 7) \
 
 .PHONY: twotone
 
-twotone: seq
+twotone: seq layout
 	mkdir -p build/twotone
 	rm -f $(TWOTONE_RUNS:%=build/twotone/%.seconds)
 	-$(MAKE) -j3 -k $(TWOTONE_RUNS:%=build/twotone/%.seconds)
@@ -94,7 +94,7 @@ NOISE_GATE_DEVICES := --device xm1=7.5 --device xm1c=7.5 --device xm2=2 --device
 
 .PHONY: noise-gate
 
-noise-gate: seq
+noise-gate: seq layout
 	rm -rf build/records/noise_gate build/records/noise_gate.txt
 	mkdir -p build/records/noise_gate
 	@for corner in $(NOISE_GATE_CORNERS); do \
@@ -148,7 +148,7 @@ BREAKDOWN_GROUPS := --group "M2=xcore\.xm2$$" --group "R1=xcore\.xr1[a-z]$$" --g
 
 .PHONY: noise-breakdown
 
-noise-breakdown: seq
+noise-breakdown: seq layout
 	rm -rf build/records/noise_breakdown
 	mkdir -p build/records/noise_breakdown
 	signoff sim signoff/kisbal.toml noise --corner $(BREAKDOWN_CORNER) --schematic -j 1 \
@@ -168,7 +168,7 @@ GM3_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 
 .PHONY: gm3
 
-gm3: seq
+gm3: seq layout
 	rm -rf build/records/gm3 build/records/gm3.txt
 	mkdir -p build/records/gm3
 	@for corner in $(GM3_CORNERS); do \

@@ -125,10 +125,6 @@ def name_values(path):
 
 
 def read_marks(path, keys):
-    path = Path(path)
-    if not path.is_file():
-        raise FigureError(f"{path}: file not found")
-
     marks = {}
     for number, name, value in name_values(path):
         if name in marks:
