@@ -17,6 +17,17 @@ xchoke rf_in 0 board_choke dcr={dcr}
 set num_threads=1
 op
 print v(rf_in) v(xbench.xdut.xcore.dp) v(xbench.xdut.xcore.dn) v(outp) v(outn) i(vdd) v(xbench.xdut.xcore.fdp) v(xbench.xdut.xcore.fdn) v(xbench.xdut.vbf) v(xbench.xdut.xcore.cx) v(xbench.xdut.vcas)
+
+* output levels, enabled with no signal
+let outp_dc_v = v(outp)
+let outn_dc_v = v(outn)
+let out_cm_v = (v(outp) + v(outn))/2
+let out_offset_mv = 1000*(v(outp) - v(outn))
+echo "outp_dc_v = $&outp_dc_v"
+echo "outn_dc_v = $&outn_dc_v"
+echo "out_cm_v = $&out_cm_v"
+echo "out_offset_mv = $&out_offset_mv"
+
 ac lin 55 0.3e9 3e9
 let src = v(src)
 let port = v(port)

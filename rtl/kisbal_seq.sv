@@ -12,6 +12,7 @@ module kisbal_seq (
     logic       gated_clk;
     logic       awake;
     logic       settled;
+    logic       precharge;
     logic [3:0] count;
 
     // enable synchroniser, the only flops on the free-running clock
@@ -36,17 +37,17 @@ module kisbal_seq (
     // and settle count 4 to 15.
     always_ff @(posedge gated_clk or negedge en)
         if (!en) begin
-            awake   <= 1'b0;
-            pre     <= 1'b0;
-            settled <= 1'b0;
-            count   <= 4'd0;
+            awake     <= 1'b0;
+            precharge <= 1'b0;
+            settled   <= 1'b0;
+            count     <= 4'd0;
         end else if (!awake) begin
-            awake <= 1'b1;
-            pre   <= 1'b1;
+            awake     <= 1'b1;
+            precharge <= 1'b1;
         end else begin
             count <= count + 4'd1;
             if (count == 4'd3)
-                pre <= 1'b0;
+                precharge <= 1'b0;
             if (count == 4'd15)
                 settled <= 1'b1;
         end
@@ -62,6 +63,14 @@ module kisbal_seq (
         .C   (1'b0),
         .D_N (en),
         .Y   (ready)
+    );
+
+    sky130_fd_sc_hd__nor4b_1 precharge_gate (
+        .A   (~precharge),
+        .B   (1'b0),
+        .C   (1'b0),
+        .D_N (en),
+        .Y   (pre)
     );
 
     sky130_fd_sc_hd__nor4b_1 power_up_gate (

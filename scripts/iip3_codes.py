@@ -1,0 +1,157 @@
+#!/usr/bin/env python3
+"""IIP3 of the model against trim code at each corner, beside the transistor two-tone and gm3 records."""
+
+import argparse
+import csv
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import iip3  # noqa: E402
+
+RUN_FIGURES = ("code", "iip3_dbm", "transistor_iip3_dbm", "gain_error_db")
+GM3_LINE = re.compile(r"^gm3 (?P<corner>[a-z0-9_]+): .*\bnull_code=(?P<code>-?[0-9]+)\b.*"
+                      r"\biip3_null_dbm=(?P<iip3>-?[0-9.]+(?:[eE][-+]?[0-9]+)?)")
+
+
+class CodesError(Exception):
+    pass
+
+
+def read_run(folder, name):
+    """Figures of one model bench run, from the command log that signoff keeps."""
+    match = iip3.RUN_NAME.match(name)
+    if not match:
+        raise CodesError(f"run name '{name}' is not CORNER_codeN")
+    logs = sorted((folder / name).glob("spec/model/*/command.log"))
+    if len(logs) != 1:
+        raise CodesError(f"{folder / name}: {len(logs)} model command logs, expected one")
+    try:
+        values = iip3.read_post(logs[0])
+    except iip3.Iip3Error as error:
+        raise CodesError(str(error)) from None
+    missing = [key for key in RUN_FIGURES if key not in values]
+    if missing:
+        raise CodesError(f"{logs[0]}: missing {', '.join(missing)}")
+    if values["code"] != int(match["code"]):
+        raise CodesError(f"{logs[0]}: the circuit ran code {values['code']:g}, the run is named {name}")
+    return match["corner"], int(match["code"]), values
+
+
+def read_transistor(path):
+    """Transistor two-tone IIP3 by (corner, code) from the two-tone table."""
+    path = Path(path)
+    if not path.is_file():
+        raise CodesError(f"{path}: file not found")
+    table = {}
+    with open(path, newline="") as handle:
+        for row in csv.DictReader(handle):
+            try:
+                table[(row["corner"], int(row["code"]))] = float(row["iip3_dbm"])
+            except (KeyError, TypeError, ValueError):
+                raise CodesError(f"{path}: row {row} lacks corner, code or iip3_dbm") from None
+    if not table:
+        raise CodesError(f"{path}: no rows")
+    return table
+
+
+def read_gm3(path):
+    """Null code and the IIP3 that the pair's gm3 predicts there, by corner, from the gm3 record."""
+    path = Path(path)
+    if not path.is_file():
+        raise CodesError(f"{path}: file not found")
+    nulls = {}
+    for line in path.read_text().splitlines():
+        if not line.startswith("gm3 "):
+            continue
+        match = GM3_LINE.match(line)
+        if not match:
+            raise CodesError(f"{path}: '{line}' has no null_code and iip3_null_dbm")
+        nulls[match["corner"]] = (int(match["code"]), float(match["iip3"]))
+    if not nulls:
+        raise CodesError(f"{path}: no gm3 lines")
+    return nulls
+
+
+def peaks(rows):
+    """Code of the highest model IIP3 at each corner."""
+    best = {}
+    for corner, code, values in rows:
+        if corner not in best or values["iip3_dbm"] > best[corner][1]:
+            best[corner] = (code, values["iip3_dbm"])
+    return best
+
+
+def write_table(path, rows, transistor):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["corner", "code", "model_iip3_dbm", "fit_run_iip3_dbm", "two_tone_iip3_dbm", "gain_error_db"])
+        for corner, code, values in rows:
+            two_tone = transistor.get((corner, code))
+            writer.writerow([corner, code, f"{values['iip3_dbm']:.3f}", f"{values['transistor_iip3_dbm']:.3f}",
+                             "" if two_tone is None else f"{two_tone:.3f}", f"{values['gain_error_db']:.3f}"])
+
+
+def plot(path, rows, transistor, label):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(figsize=(8, 5), dpi=100)
+    corners = list(dict.fromkeys(corner for corner, _, _ in rows))
+    for corner in corners:
+        points = sorted((code, values["iip3_dbm"]) for name, code, values in rows if name == corner)
+        axes.plot(*zip(*points), marker="o", label=f"{corner}, model")
+    measured = sorted((code, value) for (corner, code), value in transistor.items() if corner == "tt")
+    if measured:
+        axes.plot(*zip(*measured), linestyle="none", marker="x", markersize=9, color="black",
+                  label="tt, transistor two-tone")
+    axes.axhline(-10, color="red", linestyle="--", linewidth=1, label="limit, -10 dBm")
+    axes.axhline(-5, color="orange", linestyle=":", linewidth=1, label="stretch at tt, -5 dBm")
+    axes.set_xlabel("trim code")
+    axes.set_ylabel("IIP3 (dBm)")
+    axes.set_xticks(range(iip3.CODES))
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=8, ncol=2)
+    axes.set_title(label, fontsize=9)
+    figure.tight_layout()
+    figure.savefig(path)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("runs", nargs="+", help="run folders named CORNER_codeN")
+    parser.add_argument("--runs-in", type=Path, required=True)
+    parser.add_argument("--transistor", type=Path, required=True, help="two-tone table of make twotone")
+    parser.add_argument("--gm3", type=Path, required=True, help="record of make gm3")
+    parser.add_argument("--table", type=Path, required=True)
+    parser.add_argument("--plot", type=Path)
+    parser.add_argument("--label", default="")
+    args = parser.parse_args(argv)
+
+    try:
+        rows = [read_run(args.runs_in, name) for name in args.runs]
+        transistor = read_transistor(args.transistor)
+        nulls = read_gm3(args.gm3)
+    except CodesError as error:
+        print(f"iip3_codes: {error}", file=sys.stderr)
+        return 1
+
+    write_table(args.table, rows, transistor)
+    for corner, (code, value) in peaks(rows).items():
+        line = f"{corner}: model peak {value:.2f} dBm at code {code}"
+        if corner in nulls:
+            null, predicted = nulls[corner]
+            line += (f", gm3 null at code {null} ({null - code:+d} codes), where the gm3 bench predicts "
+                     f"{predicted:.1f} dBm")
+        if (corner, code) in transistor:
+            line += f", transistor two-tone {transistor[(corner, code)]:.2f} dBm at that code"
+        print(line)
+    if args.plot:
+        plot(args.plot, rows, transistor, args.label)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
