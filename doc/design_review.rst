@@ -23,8 +23,8 @@ First review
    * - DR2
      - Yosys's write_spice orders pins from the Liberty and drops the supplies, so the transistor-level sequencer is rejected or miswired.
      - high
-     - scripts/seq_spice.py writes each instance by pin name in the kit's .subckt order with tied supplies and conb constants.
-     - tests/test_seq_spice.py (flip-flop and gate pin orders, garbled and missing netlists), function bench at tt
+     - The transistor netlist of the sequencer is the CDL that the OpenROAD flow writes in the kit's pin order (6_final.cdl), under a three-line wrapper that puts the supplies in the order of circuits/kisbal.spice. The hand-written Verilog netlister that served before the flow was removed.
+     - function and standby benches at every corner on the flow's netlist
    * - DR3
      - With CLK running in power-down every clocked flip-flop costs about 0.9 uA at ff, 6.5 to 9.3 uA in all.
      - medium
@@ -130,13 +130,13 @@ The third review read the netlists, the benches and the waveforms of a clean run
    * - RV2
      - With the core simulated from its layout, a fault patched into the core's schematic alone changes nothing that is simulated.
      - high
-     - The planted fault r1_unit_missing removes the unit from circuits/kisbal_core.spice and from the layout script, and its entry rebuilds the layout (``make layout``).
-     - fault check of signoff/kisbal.toml (gain_imbalance); in a copy with the patch the extracted core gave 3.08 dB at ff_cold against 0.87 dB without it
+     - The planted fault r1_unit_missing removes the unit from circuits/kisbal_core.spice and from the layout script, and its entry rebuilds the layout (``make layout``). The model fault vg1_clamp_on_pd_b patches the bias cell, which stays schematic.
+     - fault check of signoff/kisbal.toml (gain_imbalance and iip3); in a copy with the patch the extracted core gave 3.08 dB at ff_cold against 0.87 dB without it
    * - RV3
      - A model true to the transistors amplifies before READY, because the bias settles about 12 cycles earlier.
      - high
      - The logic bench checks that the outputs rest until PD falls and that the gain is within 1 dB of its fitted value from READY on.
-     - not built yet: the logic bench and the model are on the pending list
+     - logic bench (tb/kisbal_logic.sv, row logic_bench): the outputs are compared with the fitted rest levels at every model step while PD is high, and the gain measured over whole periods from READY on read 18.50 dB against the fitted 18.53 dB at 1 GHz
    * - RV4
      - Every bench ran trim code 4 while the datasheet shipped other codes per corner.
      - medium
@@ -165,5 +165,5 @@ The third review read the netlists, the benches and the waveforms of a clean run
    * - RV9
      - Whole-circuit IIP3 is highest at code 0, and the static gm3 predicts an IIP3 19 dB too high, because most of the IM3 comes from second-order interaction.
      - medium
-     - The datasheet code of each corner comes from the whole-circuit two-tone test on transistors (benches/twotone.sp, ``make twotone``).
-     - the sweep of IIP3 against code at five corners (datasheet, linearity); the model is fitted from whole-circuit runs once it is built
+     - The datasheet code of each corner comes from the whole-circuit two-tone test on transistors (benches/twotone.sp, ``make twotone``). The model's third-order term is fitted from one whole-circuit two-tone level at each corner (model bench), never from the pair's gm3.
+     - the sweep of IIP3 against code at five corners on transistors and on the model (``make twotone``, ``make model-codes``, datasheet, linearity); rows iip3 and iip3_stretch on the model bench

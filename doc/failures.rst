@@ -107,3 +107,43 @@ Layout rule misses in the first drawn core
 ------------------------------------------
 
 The first full drawing of the core gave 1308 Magic errors (poly contact to P-diffusion below 0.235 um) because the tap strips between rows sat 0.22 um from the gate contacts, and licon, poly and li errors where dummy pads met the tap over M3. Taps now sit 0.7 um above each row (0.9 um over M3). Row taps that touched the VSS ring only through the substrate were refused by LVS, so every strip now runs into the ring in metal.
+
+PRE unknown after reset
+-----------------------
+
+The Icarus reset test read one unknown output. With every register unknown, EN low from the start and the clock stopped, PRE stayed X, because a reset on the falling edge of EN never fires without an X-to-0 edge and PRE came straight from a register. PRE now leaves the sequencer through a nor4b_1 gate with EN on its inverted input, as READY and PD_B do, and the test reads 0.
+
+Power-down current from the stock clock tree
+--------------------------------------------
+
+The first flow netlist raised the standby current at tt to 13.29 uA against the limit of 10 uA. The stock clock tree had built eleven clkbuf_8 cells with delay buffers and a dummy load, and the branch on CLK keeps switching in power-down. A deck of the sequencer alone at tt with EN low gave 1.14 uA for the earlier hand-mapped netlist and 12.63 uA for the stock tree. The tree is now built from clkbuf_1 with no insertion delay and no dummy load, which gave 2.25 uA in that deck and 2.45 uA in the standby bench.
+
+Model bench over its time budget
+--------------------------------
+
+The first fit run of the two-tone transient settled for 150 ns and took 172 to 290 s of one core on the extracted core, depending on the load on the machine, over the budget of 4 minutes for a corner. IIP3 at tt after 100, 120, 150 and 300 ns of settling was 5.42, 5.64, 5.46 and 5.53 dBm, so the fit now settles for 100 ns with 4 ps steps.
+
+Model levels past the weakly nonlinear range
+--------------------------------------------
+
+The model's two-tone test first used -30 and -20 dBm. With a bias fault at ss_cold the model's IIP3 came near -9 dBm, IM3 rose 3.56 dB per dB between the levels and the test refused the run. The model is a pure cubic with no numerical floor, so its levels are now -40 and -30 dBm.
+
+No single bias slip takes the model's IIP3 below its limit
+---------------------------------------------------------
+
+A planted circuit fault was sought that moves the model's IIP3 below -10 dBm while the fit still holds. Twenty single slips were run through the model bench on the extracted core in 28 runs, mostly at the slow corners: eighteen in the bias cell (widths and lengths of the mirrors, the ladder sink, the VCAS and VG1 resistors, a clamp gate) and two in the follower tails of the core, in a copy of its extracted netlist. The lowest IIP3 was -8.9 dBm at ss_cold and -7.6 dBm at ss_hot, with the M2 bias source at l = 0.35 instead of 0.5 (more M2 current, so the inverting side runs out of headroom). At l = 0.3 the inverting side collapses and IIP3 rises again to -3.1 dBm. Starving M1 by ten times gave -6.1 dBm, because the distortion of M1 cancels at the differential output like its noise. Shortening every PMOS mirror output to 0.4 um gave -5.5 and -6.5 dBm, starving the trim ladder -6.1 dBm, two of the 26 fingers of each follower tail -7.2 dBm, and a VCAS bias ten times too low raised IIP3 to 1.2 and -0.3 dBm. The planted fault turns M1 off instead (the VG1 clamp on PD_B). The model bench then refuses the fit at every corner, because the in-phase output is left with feedthrough whose phase no single pole gives. The sign-off fault check counts a run without a value as no failure, so the fault is not caught, and it stands on the pending list as a listed miss.
+
+Icarus hid errors behind exit status 0
+--------------------------------------
+
+vvp printed operand width errors for a case statement on strings and still exited with 0 and a complete log. The model and the benches compare strings with if and else, and the runners fail on any output of vvp on stderr. Icarus 13 also could not bind an override of a string parameter from the logic bench's own parameter, so the bench takes the fit file as a macro.
+
+Registers known at the start of the logic bench
+-----------------------------------------------
+
+The first supply-ramp case of the logic bench found the sequencer's registers at 0 with EN held low from the start, because the port connection gives EN an X-to-0 step at time 0, which acts as a reset. The case now forces the registers unknown while the bench holds VDD low and releases them when VDD rises.
+
+Noise figure above 5.5 dB at the band edges
+-------------------------------------------
+
+The noise figure over the band (``make noise-band``, extracted core) rises at both edges. At ss_hot it is 5.79 dB at 0.4 GHz and up to 6.44 dB at 2.4 GHz, and at ff_hot 6.06 dB at 0.4 GHz and up to 6.10 dB at 2.4 GHz, against 4.73 and 4.89 dB at 1 GHz. The specification sets the noise figure at 1 GHz only, so no row fails. The cause was not run down; the choke's reactance at the low edge and the falling gain at the high edge are the likely terms.

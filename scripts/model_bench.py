@@ -145,11 +145,16 @@ def deck(source, header, netlist, code=None):
     return "\n".join(out) + "\n"
 
 
-def run(command, folder, log):
+def run(command, folder, log, quiet=False):
+    """Run a tool in folder; with quiet, anything on stderr fails too, because vvp reports
+    runtime errors there and still exits with 0."""
     with open(folder / log, "w") as handle:
-        result = subprocess.run(command, cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+        result = subprocess.run(command, cwd=folder, stdout=handle, stderr=subprocess.PIPE, text=True)
+        handle.write(result.stderr)
     if result.returncode != 0:
         raise ModelError(f"{' '.join(command[:2])} failed with status {result.returncode}, see {folder / log}")
+    if quiet and result.stderr.strip():
+        raise ModelError(f"{' '.join(command[:2])} wrote to stderr: {result.stderr.strip().splitlines()[0]}")
 
 
 def spice(folder, name, header, netlist, code):
@@ -188,13 +193,13 @@ def model(folder, code, input_gain):
     pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / CELLS / "verilog"
     run(["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=", "-o", "model.vvp",
          str(pdk / "primitives.v"), str(pdk / "sky130_fd_sc_hd.v"), str(ROOT / "rtl/kisbal_seq.sv"),
-         str(ROOT / "rtl/kisbal_model.sv"), str(ROOT / "tb/kisbal_model_twotone.sv")], folder, "iverilog.log")
+         str(ROOT / "rtl/kisbal_model.sv"), str(ROOT / "tb/kisbal_model_twotone.sv")], folder, "iverilog.log", quiet=True)
     levels = []
     for number, level in enumerate(MODEL_LEVELS):
         data = f"model_level{number}.dat"
         run(["vvp", "-n", "model.vvp", f"+freq1={MODEL_TONES[0]:.9e}", f"+freq2={MODEL_TONES[1]:.9e}",
              f"+level={level}", f"+input_gain={input_gain:.9e}", f"+code={code}",
-             f"+window_start={MODEL_WINDOW_START:.9e}", f"+data={data}"], folder, f"model_level{number}.log")
+             f"+window_start={MODEL_WINDOW_START:.9e}", f"+data={data}"], folder, f"model_level{number}.log", quiet=True)
         start = MODEL_WINDOW_START
         stop = start + 1 / (MODEL_TONES[1] - MODEL_TONES[0])
         levels.append(iip3.level_figures(iip3.read_level(folder / data), *MODEL_TONES, start, stop))

@@ -165,3 +165,16 @@ def test_main_fails_without_the_signoff_folders(monkeypatch, capsys):
         monkeypatch.delenv(name, raising=False)
     assert model_bench.main([]) == 1
     assert "not set" in capsys.readouterr().err
+
+
+def test_run_fails_on_stderr_when_quiet(tmp_path):
+    model_bench.run(["sh", "-c", "echo note >&2"], tmp_path, "tool.log")
+    with pytest.raises(model_bench.ModelError, match="wrote to stderr: VVP ERROR"):
+        model_bench.run(["sh", "-c", "echo 'VVP ERROR: width' >&2"], tmp_path, "tool.log", quiet=True)
+    assert "VVP ERROR" in (tmp_path / "tool.log").read_text()
+
+
+def test_model_fails_on_a_garbled_fit(tmp_path):
+    (tmp_path / "kisbal_fit.txt").write_text("3 gain_p four\n")
+    with pytest.raises(model_bench.ModelError, match="failed"):
+        model_bench.model(tmp_path, 3, 0.5)

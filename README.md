@@ -16,7 +16,7 @@ kisbal is a wideband balun-LNA hard macro for SKY130 at 1.8 V, made for the duty
 
 ## Results
 
-Worst case over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) at trim code 0, from the `signoff run signoff/kisbal.toml` that `.ci/run` made on a clean clone on 2026-12-23 (SIGNOFF OPEN). The same .ci/run took 9 minutes on 8 cores, and 21 minutes with a long sweep running beside it. The core (M1 to the followers) is simulated from its extracted layout (capacitance only), and the bias, trim and sequencer cells from their schematics. The model, logic and flow rows are not built yet and are listed in `signoff/pending`. The drawn core passes `signoff run signoff/kisbal_core.toml` (SIGNOFF PASS: DRC clean in Magic and KLayout, LVS match, gain of the extracted core at least 15.4 dB at every corner) and measures 10,139 um2.
+Worst case over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) at trim code 0, from the `signoff run signoff/kisbal.toml` that `.ci/run` made on a clean clone on 2026-12-23 (RESULT_VERDICT). The core (M1 to the followers) is simulated from its extracted layout (capacitance only), the bias and trim cells from their schematics, and the sequencer from the netlist of its OpenROAD flow. IIP3 is judged on the real-number model, fitted at each corner from the transistors. The drawn core passes `signoff run signoff/kisbal_core.toml` (SIGNOFF PASS: DRC clean in Magic and KLayout, LVS match, gain of the extracted core at least 15.4 dB at every corner) and measures 10,139 um2.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
@@ -33,13 +33,24 @@ Worst case over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) at trim 
 | Whole circuit, 1 GHz tone after READY, typical | at least 10 dB | 18.5 dB | tt |
 | Whole circuit, 1 GHz tone after READY | at least 10 dB | 16.4 dB | ff_hot |
 | Wake-up, EN to READY | at most 1000 ns | 594 ns | ss_cold |
-| READY after M1 and M2 currents within 2% (every rise of READY from power-up) | at least 0 ns | 266 ns | ss_hot |
+| READY after M1 and M2 currents within 2% (every rise of READY from power-up) | at least 0 ns | 283 ns | ss_hot |
 | Power, typical | at most 24 mW | 19.9 mW | tt |
-| Power-down current, clock running | at most 10 uA | 1.68 uA | ff_hot |
+| Power-down current, clock running | at most 10 uA | 3.16 uA | ff_hot |
 | Power-down nets away from the rails | 0 | 0 | every corner |
-| IIP3 at the datasheet trim code (model) | at least -10 dBm | not built | |
+| IIP3 at the datasheet trim code (model) | at least -10 dBm | -3.50 dBm | ss_hot |
+| IIP3, typical (model, stretch) | at least -5 dBm | 5.42 dBm | tt |
+| Model against transistors, gain at 1 GHz | at most 1 dB | 0.021 dB | ss_hot |
+| Sequencer, failed checks of the logic bench | 0 | 0 | |
+| Sequencer, unknown outputs after reset | 0 | 0 | |
+| Sequencer flow, routing and DRC violations | 0 | 0 | |
+| Sequencer flow, setup and hold slack, slow corner | at least 0 ns | 27.58 and 0.708 ns | |
+| Sequencer flow, setup and hold slack, fast corner | at least 0 ns | 30.33 and 0.209 ns | |
 
-The project adds its own rows: gain, S11 and READY margin with a choke of 1 ohm at DC (every corner) and power with it at tt, the mismatch rows at the slow corners, and two known-answer checks of the noise-figure and S11 methods. The full table is `build/signoff/kisbal/spec/table.md` after a run. Figures of each corner, the trim code, the crossings, the noise contributors and IIP3 against trim code on transistors are in [the datasheet](doc/datasheet.rst).
+The project adds its own rows: gain, S11 and READY margin with a choke of 1 ohm at DC (every corner) and power with it at tt, the mismatch rows at the slow corners, and two known-answer checks of the noise-figure and S11 methods. The full table is `build/signoff/kisbal/spec/table.md` after a run.
+
+Four faults are planted under tests/faults. A missing R1 unit (schematic and layout script) fails the gain imbalance, a resistor unit of R2 drawn on DP fails LVS in signoff/kisbal_core.toml, and READY one cycle early in the sequencer fails the logic bench. The fourth, the VG1 clamp wired to PD_B, turns M1 off, and the model bench then refuses its fit at every corner. The fault check counts a run without a value as no failure, so this fault is a listed miss in `signoff/pending`; no single slip of the bias cell tried here took the model's IIP3 below -10 dBm (design failures). The other open item is the gm3 null at ff_hot, which lies at code 7 in the gm3 record.
+
+Figures of each corner, the trim code, the output levels, the model and its fit, the sequencer's flow, the crossings, the noise contributors and IIP3 against trim code are in [the datasheet](doc/datasheet.rst).
 
 ## Use
 
@@ -55,11 +66,11 @@ The measurement tests and the whole sign-off on every configuration:
 make test
 ```
 
-Longer runs outside CI write their records under `build/records` and `build/twotone`: `make crossings` (the shortest benches at the crossings of the ranges), `make twotone` (transistor IIP3 against trim code), `make gm3` (summed gm3 of the common-source pair), `make noise-gate` (noise figure with an estimate of gate resistance) and `make noise-breakdown` (noise contributors at ff_hot). The datasheet gives their results and the runs that made them.
+Longer runs outside CI write their records under `build/records`, `build/twotone` and `build/model_codes`: `make crossings` (the shortest benches at the crossings of the ranges), `make twotone` (transistor IIP3 against trim code), `make model-codes` (model IIP3 against trim code at every corner, beside the records of `make twotone` and `make gm3`), `make model-fit` (the fit at tt that the logic bench reads), `make gm3` (summed gm3 of the common-source pair), `make noise-gate` (noise figure with an estimate of gate resistance), `make noise-breakdown` (noise contributors at ff_hot), `make noise-band` (noise figure over the band) and `make wake-up` (the wake-up waveform). The plots need matplotlib. The datasheet gives their results and the runs that made them.
 
 ## Tools
 
-The project needs ngspice 45, Yosys with read_slang, Magic, Netgen, KLayout with its Python module (`$PYTHON_EXE`), Python 3 with NumPy and pytest, the sky130A kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. The last line of `signoff run` gives the verdict, and only SIGNOFF PASS is signed off. Until every part is built, the run ends SIGNOFF OPEN, and `signoff/pending` lists what is not met or not built, with the reason. `.ci/run` installs what it can, builds everything from source and runs `make test`.
+The project needs ngspice 45, Yosys with read_slang, OpenROAD with the OpenROAD flow scripts (`$FLOW_HOME`, platform sky130hd), Icarus Verilog, Magic, Netgen, KLayout with its Python module (`$PYTHON_EXE`), Python 3 with NumPy and pytest, the sky130A kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. The last line of `signoff run` gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed is on `signoff/pending`, which lists what is not met, with the reason. `.ci/run` installs what it can, checks for the rest, builds everything from source and runs `make test`.
 
 ## Layout of the repository
 
@@ -67,9 +78,11 @@ The project needs ngspice 45, Yosys with read_slang, Magic, Netgen, KLayout with
 |---|---|
 | circuits/ | one cell a file (kisbal_core, kisbal_bias, kisbal_trim) and the top level kisbal.spice |
 | layout/ | the script that draws kisbal_core with klayout.db, its unit-device checks and the picture |
-| rtl/ | the sequencer in SystemVerilog |
+| rtl/ | the sequencer and the real-number model in SystemVerilog |
+| tb/ | the logic bench, the reset test, the model's two-tone testbench and their runners |
+| model/ | the fit of the model at tt that the logic bench reads (generated by `make model-fit`) |
 | benches/ | ngspice decks and board.spice (choke, source, loads, reference, pin drivers) |
-| scripts/ | synthesis, the SPICE netlister of the sequencer and the measurement scripts |
+| scripts/ | the flow of the sequencer, the model bench and the measurement and plot scripts |
 | tests/ | tests of the scripts, their cases, and the planted faults |
 | signoff/ | the configurations (kisbal of kind models, kisbal_core of kind analog), the locked limits, the pending list, and records/ with the configuration of the runs outside CI |
 | doc/ | datasheet, design review, design failures |
