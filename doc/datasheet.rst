@@ -223,7 +223,7 @@ IIP3 against trim code, on the schematic core. The model column is ``make model-
 
 .. image:: plots/iip3_codes.png
 
-IIP3 falls steadily as the code rises at every corner, so the peak lies at code 0, the bottom of the trim range (at ff_cold the curve flattens above code 5). The static gm3 of the common-source pair (``make gm3``) places its null at codes 3 (tt, ff_cold) and 5 (ss_cold, ss_hot), three to five codes above the peak, and predicts an IIP3 of 20.5 to 23.8 dBm there, 14 to 26 dB above the whole circuit. At ff_hot the summed gm3 crosses zero only at code 7, above the intended range of 1 to 6 (listed on the pending list). The static null is not the peak because most of the IM3 of the whole circuit comes from second-order interaction: the difference tone and the products near 2 GHz on RF_IN reach the gates of M2 and M3 through Cc2 and Cc3 and mix in the pair, while the third-order term that M3 cancels is a small part. A higher code adds the gate drive of M3, which raises the gain by up to 0.45 dB and the second-order products with it. The model columns lie 0.2 dB below the two-tone columns at every code, because the fit run settles for 100 ns instead of 300 ns. On the extracted core IIP3 is about 1 dB lower than on the schematic (5.42 against 6.46 dBm at tt in the model, 5.55 against 6.69 dBm in the two-tone test).
+IIP3 falls steadily as the code rises at every corner, so the peak lies at code 0, the bottom of the trim range (at ff_cold the curve flattens above code 5). The static gm3 of the common-source pair (``make gm3``) places its null at codes 3 (tt, ff_cold) and 5 (ss_cold, ss_hot), three to five codes above the peak, and predicts an IIP3 of 20.5 to 23.8 dBm there, 14 to 26 dB above the whole circuit. At ff_hot the summed gm3 crosses zero only at code 7, above the intended range of 1 to 6 (listed on the pending list). The static null is not the peak because most of the IM3 of the whole circuit comes from second-order interaction: the difference tone and the products near 2 GHz on RF_IN reach the gates of M2 and M3 through Cc2 and Cc3 and mix in the pair, while the third-order term that M3 cancels is a small part. A higher code adds the gate drive of M3, which raises the gain by up to 0.45 dB and the second-order products with it. The model columns lie 0.2 dB below the two-tone columns at every code, because the fit run is shorter (100 ns of settling against 300 ns, and 4 ps steps against 2 ps). On the extracted core at tt the shorter settling alone took 0.11 dB off. On the extracted core IIP3 is about 1 dB lower than on the schematic (5.42 against 6.46 dBm at tt in the model, 5.55 against 6.69 dBm in the two-tone test).
 
 Real-number model
 -----------------

@@ -1,14 +1,13 @@
 #!/usr/bin/env python3
 """Run the sequencer's self-checking testbench with the model in Icarus and print its failure count."""
 
-import argparse
-import os
 import re
-import subprocess
 import sys
-import tempfile
 import time
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import icarus  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 SOURCES = [ROOT / "rtl" / "kisbal_seq.sv", ROOT / "rtl" / "kisbal_model.sv", ROOT / "tb" / "kisbal_logic.sv"]
@@ -20,17 +19,8 @@ INFO = re.compile(r"info [^=]+")
 TOTAL = re.compile(r"failures = (?P<count>\d+)")
 
 
-class LogicError(Exception):
+class LogicError(icarus.IcarusError):
     pass
-
-
-def kit_models(pdk_root):
-    folder = Path(pdk_root) / "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
-    models = [folder / "primitives.v", folder / "sky130_fd_sc_hd.v"]
-    for path in models:
-        if not path.is_file():
-            raise LogicError(f"kit model {path} not found")
-    return models
 
 
 def read_log(text):
@@ -62,57 +52,22 @@ def read_log(text):
     return failures, notes
 
 
-def run(name, command, work):
-    try:
-        result = subprocess.run(command, capture_output=True, text=True)
-    except FileNotFoundError:
-        raise LogicError(f"{name} is not installed")
-    (work / f"{name}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise LogicError(f"{name} exited with {result.returncode}, see {work / f'{name}.log'}")
-    return result
-
-
-def simulate(work, pdk_root):
+def simulate(work):
     if not FIT.is_file():
         raise LogicError(f"fit {FIT} not found")
-    image = work / "logic.vvp"
-    command = ["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=", f'-DKISBAL_FIT="{FIT}"',
-               "-s", TOP, "-o", str(image)]
-    command += [str(path) for path in kit_models(pdk_root) + SOURCES]
-    run("iverilog", command, work)
-
-    # vvp keeps its exit code after some runtime errors and reports them on stderr
     started = time.monotonic()
-    result = run("vvp", ["vvp", "-n", str(image)], work)
+    text = icarus.simulate(work, TOP, SOURCES, [f'-DKISBAL_FIT="{FIT}"'])
     print(f"logic: simulated in {time.monotonic() - started:.1f} s", file=sys.stderr)
-    if result.stderr.strip():
-        raise LogicError(f"vvp wrote to stderr, see {work / 'vvp.log'}")
-    return result.stdout
+    return text
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--work", type=Path, help="folder for the image and logs (default: $SIGNOFF_DIR, else a new one)")
-    parser.add_argument("--log", type=Path, help="read this testbench log instead of simulating")
-    arguments = parser.parse_args(argv)
+    arguments = icarus.parser(__doc__).parse_args(argv)
 
     try:
-        if arguments.log:
-            if not arguments.log.is_file():
-                raise LogicError(f"log {arguments.log} not found")
-            text = arguments.log.read_text()
-        else:
-            pdk_root = os.environ.get("PDK_ROOT")
-            if not pdk_root:
-                raise LogicError("PDK_ROOT is not set")
-            work = arguments.work or (Path(os.environ["SIGNOFF_DIR"]) if os.environ.get("SIGNOFF_DIR") else None)
-            if work is None:
-                work = Path(tempfile.mkdtemp(prefix="kisbal_logic_"))
-            work.mkdir(parents=True, exist_ok=True)
-            text = simulate(work, pdk_root)
+        text = icarus.testbench_log(arguments, "kisbal_logic_", simulate)
         failures, notes = read_log(text)
-    except LogicError as error:
+    except icarus.IcarusError as error:
         print(f"logic: error: {error}", file=sys.stderr)
         return 1
 

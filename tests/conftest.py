@@ -4,8 +4,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 
 
-def load_script(name):
-    spec = importlib.util.spec_from_file_location(name, ROOT / "scripts" / f"{name}.py")
+def load_script(name, folder="scripts"):
+    spec = importlib.util.spec_from_file_location(name, ROOT / folder / f"{name}.py")
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
@@ -37,3 +37,14 @@ def edit_line(name, number, old, new):
         lines[number] = lines[number].replace(old, new, 1)
         (folder / name).write_text("\n".join(lines) + "\n")
     return edit
+
+
+def edited_case(source, folder, edits=()):
+    """A copy of a case file in folder, with each (old, new) replaced once."""
+    text = source.read_text()
+    for old, new in edits:
+        assert old in text
+        text = text.replace(old, new, 1)
+    path = folder / source.name
+    path.write_text(text)
+    return path

@@ -1,25 +1,16 @@
-import importlib.util
 import os
 
 import pytest
 
-from conftest import ROOT, assert_fails, parse_figures, run_main
+from conftest import ROOT, assert_fails, edited_case, load_script, parse_figures, run_main
 
 CASES = ROOT / "tests" / "cases" / "logic"
 
-spec = importlib.util.spec_from_file_location("logic", ROOT / "tb" / "logic.py")
-logic = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(logic)
+logic = load_script("logic", "tb")
 
 
 def case_log(tmp_path, name, edits=()):
-    text = (CASES / name).read_text()
-    for old, new in edits:
-        assert old in text
-        text = text.replace(old, new, 1)
-    path = tmp_path / name
-    path.write_text(text)
-    return path
+    return edited_case(CASES / name, tmp_path, edits)
 
 
 def figures(tmp_path, capsys, edits=(), name="logic_clean.log"):
