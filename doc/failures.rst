@@ -131,7 +131,7 @@ The model's two-tone test first used -30 and -20 dBm. With a bias fault at ss_co
 No single bias slip takes the model's IIP3 below its limit
 ---------------------------------------------------------
 
-A planted circuit fault was sought that moves the model's IIP3 below -10 dBm while the fit still holds. Twenty single slips were run through the model bench on the extracted core in 28 runs, mostly at the slow corners: eighteen in the bias cell (widths and lengths of the mirrors, the ladder sink, the VCAS and VG1 resistors, a clamp gate) and two in the follower tails of the core, in a copy of its extracted netlist. The lowest IIP3 was -8.9 dBm at ss_cold and -7.6 dBm at ss_hot, with the M2 bias source at l = 0.35 instead of 0.5 (more M2 current, so the inverting side runs out of headroom). At l = 0.3 the inverting side collapses and IIP3 rises again to -3.1 dBm. Starving M1 by ten times gave -6.1 dBm, because the distortion of M1 cancels at the differential output like its noise. Shortening every PMOS mirror output to 0.4 um gave -5.5 and -6.5 dBm, starving the trim ladder -6.1 dBm, two of the 26 fingers of each follower tail -7.2 dBm, and a VCAS bias ten times too low raised IIP3 to 1.2 and -0.3 dBm. The planted fault turns M1 off instead (the VG1 clamp on PD_B). The model bench then refuses the fit at every corner, because the in-phase output is left with feedthrough whose phase no single pole gives. The sign-off fault check counts a run without a value as no failure, so the fault is not caught, and it stands on the pending list as a listed miss.
+A planted circuit fault was sought that moves the model's IIP3 below -10 dBm while the fit still holds. Twenty-three single slips were run through the model bench on the extracted core in 32 runs, mostly at the slow corners: twenty-one in the bias cell (widths and lengths of the mirrors, the ladder sink, the VCAS and VG1 resistors, the filter capacitors, a clamp gate) and two in the follower tails of the core, in a copy of its extracted netlist. The lowest IIP3 was -8.9 dBm at ss_cold and -7.6 dBm at ss_hot, with the M2 bias source at l = 0.35 instead of 0.5 (more M2 current, so the inverting side runs out of headroom). At l = 0.3 the inverting side collapses and IIP3 rises again to -3.1 dBm. Starving M1 by ten times gave -6.1 dBm, because the distortion of M1 cancels at the differential output like its noise. Shortening every PMOS mirror output to 0.4 um gave -5.5 and -6.5 dBm, starving the trim ladder -6.1 dBm, two of the 26 fingers of each follower tail -7.2 dBm, a VCAS bias ten times too low raised IIP3 to 1.2 and -0.3 dBm, and a VG1, VCAS or VBF filter capacitor of 3.2 by 3.2 um instead of 32 by 32 um gave -4.1 to -2.8 dBm. The planted fault turns M1 off instead (the VG1 clamp on PD_B). The model bench then refuses the fit at every corner, because the in-phase output is left with feedthrough whose phase no single pole gives. The sign-off fault check counts a run without a value as no failure, so the fault is not caught, and it stands on the pending list as a listed miss.
 
 Icarus hid errors behind exit status 0
 --------------------------------------
