@@ -559,7 +559,7 @@ The sequencer is taken through the stock OpenROAD flow on sky130hd (scripts/flow
    * - hold slack, fast corner
      - 0.209 ns
 
-The logic bench (tb/kisbal_logic.sv) runs the register-transfer description with the real-number model fitted at tt in Icarus. It checks every output 1 ns after every CLK edge against the counts above, watches READY for any rise before its count, drops EN in synchronisation, precharge, settling and after READY, applies EN glitches shorter than a cycle, stops CLK after READY, ramps VDD with EN low and every register unknown, compares the outputs with their fitted rest levels at every model step while PD is high, and measures the gain at 1 GHz from READY on against the fit (18.50 dB against 18.53 dB). It read 0 failed checks in the sign-off run, and the planted fault seq_settle_short (READY one cycle early) gave 10. The reset test (tb/kisbal_seq_reset_tb.sv) runs the sequencer in Icarus with every register unknown and EN low, with CLK stopped and with CLK running, and counts unknown outputs: 0.
+The logic bench (tb/kisbal_logic.sv) runs the register-transfer description with the real-number model fitted at tt in Icarus. It checks every output 1 ns after every CLK edge against the counts above, watches READY for any rise before its count, drops EN in synchronisation, precharge, settling and after READY, applies EN glitches shorter than a cycle, stops CLK after READY, ramps VDD with EN low and every register unknown, compares the outputs with their fitted rest levels at every model step while PD is high, and measures the gain at 1 GHz from READY on against the fit (18.50 dB against 18.53 dB). It read 0 failed checks in the sign-off run, and with the planted fault seq_settle_short (READY one cycle early) it read 10 in the fault check of the same run. The reset test (tb/kisbal_seq_reset_tb.sv) runs the sequencer in Icarus with every register unknown and EN low, with CLK stopped and with CLK running, and counts unknown outputs: 0.
 
 Drawn core
 ----------

@@ -151,7 +151,7 @@ The third review read the netlists, the benches and the waveforms of a clean run
      - One device per finger makes the extracted core several times slower in the transient benches.
      - medium
      - The function deck keeps its settled copy of the analog cells, the model bench fits from one two-tone level with 100 ns of settling and fails at once on a circuit it can't follow, and CI time was measured with the extracted core.
-     - .ci/run on a clean clone with the extracted core, the model bench and the flow took 16 minutes on 8 cores, of which about 14 minutes were the spec rows of signoff/kisbal.toml (README)
+     - .ci/run on a clean clone with the extracted core, the model bench and the flow took 15 minutes on 8 cores, of which 12.5 minutes were the spec rows of signoff/kisbal.toml (README)
    * - RV7
      - With low resistors at 105 C the noise figure reached 5.6 dB at ss and 1.98 V.
      - high

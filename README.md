@@ -16,7 +16,7 @@ kisbal is a wideband balun-LNA hard macro for SKY130 at 1.8 V, made for the duty
 
 ## Results
 
-Worst case over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) at trim code 0, from the `signoff run signoff/kisbal.toml` that `.ci/run` made on a clean clone on 2026-12-23 (SIGNOFF OPEN, with one planted fault as a listed miss, below). The same .ci/run took 16 minutes on 8 cores. The core (M1 to the followers) is simulated from its extracted layout (capacitance only), the bias and trim cells from their schematics, and the sequencer from the netlist of its OpenROAD flow. IIP3 is judged on the real-number model, fitted at each corner from the transistors. The drawn core passes `signoff run signoff/kisbal_core.toml` (SIGNOFF PASS: DRC clean in Magic and KLayout, LVS match, gain of the extracted core at least 15.4 dB at every corner) and measures 10,139 um2.
+Worst case over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) at trim code 0, from the `signoff run signoff/kisbal.toml` that `.ci/run` made on a clean clone on 2026-12-23 (SIGNOFF OPEN, with one planted fault as a listed miss, below). The same .ci/run took 15 minutes on 8 cores. The core (M1 to the followers) is simulated from its extracted layout (capacitance only), the bias and trim cells from their schematics, and the sequencer from the netlist of its OpenROAD flow. IIP3 is judged on the real-number model, fitted at each corner from the transistors. The drawn core passes `signoff run signoff/kisbal_core.toml` (SIGNOFF PASS: DRC clean in Magic and KLayout, LVS match, gain of the extracted core at least 15.4 dB at every corner) and measures 10,139 um2.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
