@@ -541,7 +541,7 @@ The shortest bench of each block was run once at the crossings of the specificat
 Sequencer
 ---------
 
-The sequencer is taken through the stock OpenROAD flow on sky130hd (scripts/flow.sh) with a 31.25 ns clock, a derate of 0.95 early and 1.05 late, and the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners. The clock tree is built from clkbuf_1 without insertion delay, because the first stock tree drew 13.29 uA in power-down (design failures). The flow's final netlist (6_final.cdl, 58 cells with taps, 491.7 um2 of cells in a 40 um die) is the sequencer of every transistor bench, so the logic on transistors is the logic that is drawn. From the flow bench of the sign-off run:
+The sequencer is taken through the stock OpenROAD flow on sky130hd (scripts/flow.sh) with a 31.25 ns clock, a derate of 0.95 early and 1.05 late, and the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners. The clock tree is built from clkbuf_1 without insertion delay, because the first stock tree drew 13.29 uA in power-down (design failures). The flow's final netlist (6_final.cdl, 58 cell instances of which 13 are taps, 491.7 um2 of cells in a 40 um die) is the sequencer of every transistor bench, so the logic on transistors is the logic that is drawn. From the flow bench of the sign-off run:
 
 .. list-table::
    :header-rows: 1

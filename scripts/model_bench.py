@@ -14,6 +14,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import figures  # noqa: E402
+import icarus  # noqa: E402
 import iip3  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -23,7 +24,7 @@ SETTLE_SHARE = 0.02
 MODEL_TONES = (1.00e9, 1.01e9)
 MODEL_LEVELS = (-40.0, -30.0)
 MODEL_WINDOW_START = 1.2e-6
-CODES = 8
+MODEL_SOURCES = [ROOT / "rtl/kisbal_seq.sv", ROOT / "rtl/kisbal_model.sv", ROOT / "tb/kisbal_model_twotone.sv"]
 PARAMETERS = ("gain_p", "gain_n", "pole_p", "pole_n", "a3", "noise",
               "rest_p", "rest_n", "active_p", "active_n", "tau")
 AC_MARKS = ("code", "outp_active", "outn_active", "drop_final", "gain_p_real", "gain_p_imag",
@@ -74,11 +75,24 @@ def cubic_term(level, a1):
     return -math.copysign(4 * im3 / (3 * rfin ** 3), a1)
 
 
-def fit(ac, wake_data, wake, level):
-    """Model parameters from the ac marks, the wake-up table and one two-tone level."""
-    gain_p, pole_p = gain_pole(complex(ac["gain_p_real"], ac["gain_p_imag"]))
-    gain_n, pole_n = gain_pole(complex(ac["gain_n_real"], ac["gain_n_imag"]))
-    input_gain = abs(complex(ac["input_real"], ac["input_imag"]))
+def output_poles(ac):
+    """Signed gain and pole of OUTP and OUTN from their complex gains at the fit frequency."""
+    poles = []
+    for name, pin in (("gain_p", "OUTP"), ("gain_n", "OUTN")):
+        try:
+            poles.append(gain_pole(complex(ac[f"{name}_real"], ac[f"{name}_imag"])))
+        except ModelError as error:
+            raise ModelError(f"{pin} at 1 GHz: {error}") from None
+    return poles
+
+
+def input_gain(ac):
+    return abs(complex(ac["input_real"], ac["input_imag"]))
+
+
+def fit(ac, poles, wake_data, wake, level):
+    """Model parameters from the ac marks and output poles, the wake-up table and one two-tone level."""
+    (gain_p, pole_p), (gain_n, pole_n) = poles
     if ac["source_noise"] <= 0:
         raise ModelError("input noise density is not positive")
     return {
@@ -87,7 +101,7 @@ def fit(ac, wake_data, wake, level):
         "pole_p": pole_p,
         "pole_n": pole_n,
         "a3": cubic_term(level, gain_p - gain_n),
-        "noise": ac["source_noise"] * input_gain,
+        "noise": ac["source_noise"] * input_gain(ac),
         "rest_p": float(wake_data.real("outp")[0]),
         "rest_n": float(wake_data.real("outn")[0]),
         "active_p": ac["outp_active"],
@@ -96,36 +110,9 @@ def fit(ac, wake_data, wake, level):
     }
 
 
-def write_fit(path, code, parameters, comments=()):
-    lines = [f"# {comment}" for comment in comments]
-    lines += [f"{code} {name} {parameters[name]:.9e}" for name in PARAMETERS]
+def write_fit(path, code, parameters):
+    lines = [f"{code} {name} {parameters[name]:.9e}" for name in PARAMETERS]
     Path(path).write_text("\n".join(lines) + "\n")
-
-
-def read_fit(path):
-    """Parameters per code of a fit file."""
-    path = Path(path)
-    if not path.is_file():
-        raise ModelError(f"{path}: file not found")
-    codes = {}
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
-        if line.startswith("#"):
-            continue
-        fields = line.split()
-        try:
-            code, name, value = int(fields[0]), fields[1], float(fields[2])
-        except (IndexError, ValueError):
-            raise ModelError(f"{path}: line {number} is not 'code name value'") from None
-        if len(fields) != 3 or not 0 <= code < CODES or name not in PARAMETERS or not math.isfinite(value):
-            raise ModelError(f"{path}: line {number} is not 'code name value'")
-        codes.setdefault(code, {})[name] = value
-    for code, parameters in codes.items():
-        missing = [name for name in PARAMETERS if name not in parameters]
-        if missing:
-            raise ModelError(f"{path}: code {code} lacks {', '.join(missing)}")
-    if not codes:
-        raise ModelError(f"{path}: no parameters")
-    return codes
 
 
 # runs
@@ -145,16 +132,14 @@ def deck(source, header, netlist, code=None):
     return "\n".join(out) + "\n"
 
 
-def run(command, folder, log, quiet=False):
-    """Run a tool in folder; with quiet, anything on stderr fails too, because vvp reports
-    runtime errors there and still exits with 0."""
-    with open(folder / log, "w") as handle:
-        result = subprocess.run(command, cwd=folder, stdout=handle, stderr=subprocess.PIPE, text=True)
-        handle.write(result.stderr)
+def run(command, folder, log):
+    try:
+        with open(folder / log, "w") as handle:
+            result = subprocess.run(command, cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    except FileNotFoundError:
+        raise ModelError(f"{command[0]} is not installed") from None
     if result.returncode != 0:
         raise ModelError(f"{' '.join(command[:2])} failed with status {result.returncode}, see {folder / log}")
-    if quiet and result.stderr.strip():
-        raise ModelError(f"{' '.join(command[:2])} wrote to stderr: {result.stderr.strip().splitlines()[0]}")
 
 
 def spice(folder, name, header, netlist, code):
@@ -169,11 +154,7 @@ def transistors(folder, header, netlist, code):
     spice(folder, "model_ac", header, netlist, code)
     ac = figures.read_marks(folder / "model_ac.txt", AC_MARKS)
     code = iip3.read_code(ac)
-    for name, pin in (("gain_p", "OUTP"), ("gain_n", "OUTN")):
-        try:
-            gain_pole(complex(ac[f"{name}_real"], ac[f"{name}_imag"]))
-        except ModelError as error:
-            raise ModelError(f"{pin} at 1 GHz: {error}") from None
+    poles = output_poles(ac)
     for name in ("model_wake", "model_twotone"):
         spice(folder, name, header, netlist, code)
 
@@ -184,24 +165,21 @@ def transistors(folder, header, netlist, code):
                                twotone["window_start"], twotone["window_stop"])
     if abs(level["pin_dbm"] - twotone["level"]) > iip3.LEVEL_TOLERANCE_DB:
         raise ModelError(f"the source gives {level['pin_dbm']:.3f} dBm per tone, the deck sets {twotone['level']:g}")
-    parameters = fit(ac, wake_data, wake_marks["wake"], level)
-    input_gain = abs(complex(ac["input_real"], ac["input_imag"]))
-    return code, parameters, input_gain, level
+    parameters = fit(ac, poles, wake_data, wake_marks["wake"], level)
+    return code, parameters, input_gain(ac), level
 
 
-def model(folder, code, input_gain):
-    pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / CELLS / "verilog"
-    run(["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=", "-o", "model.vvp",
-         str(pdk / "primitives.v"), str(pdk / "sky130_fd_sc_hd.v"), str(ROOT / "rtl/kisbal_seq.sv"),
-         str(ROOT / "rtl/kisbal_model.sv"), str(ROOT / "tb/kisbal_model_twotone.sv")], folder, "iverilog.log", quiet=True)
+def model(folder, code, gain):
+    """IIP3 and gain of the model in its two-tone testbench, driven through the input gain."""
+    image = icarus.compile_image(folder, "kisbal_model_twotone", MODEL_SOURCES)
+    start = MODEL_WINDOW_START
+    stop = start + 1 / (MODEL_TONES[1] - MODEL_TONES[0])
     levels = []
     for number, level in enumerate(MODEL_LEVELS):
         data = f"model_level{number}.dat"
-        run(["vvp", "-n", "model.vvp", f"+freq1={MODEL_TONES[0]:.9e}", f"+freq2={MODEL_TONES[1]:.9e}",
-             f"+level={level}", f"+input_gain={input_gain:.9e}", f"+code={code}",
-             f"+window_start={MODEL_WINDOW_START:.9e}", f"+data={data}"], folder, f"model_level{number}.log", quiet=True)
-        start = MODEL_WINDOW_START
-        stop = start + 1 / (MODEL_TONES[1] - MODEL_TONES[0])
+        icarus.run_image(image, folder, [f"+freq1={MODEL_TONES[0]:.9e}", f"+freq2={MODEL_TONES[1]:.9e}",
+                                         f"+level={level}", f"+input_gain={gain:.9e}", f"+code={code}",
+                                         f"+window_start={start:.9e}", f"+data={data}"], f"model_level{number}")
         levels.append(iip3.level_figures(iip3.read_level(folder / data), *MODEL_TONES, start, stop))
     return iip3.iip3_figures(*levels)
 
@@ -221,7 +199,7 @@ def main(argv=None):
         code, parameters, input_gain, level = transistors(folder, header, netlist, code)
         write_fit(folder / "kisbal_fit.txt", code, parameters)
         result = model(folder, code, input_gain)
-    except (ModelError, iip3.Iip3Error, figures.FigureError) as error:
+    except (ModelError, icarus.IcarusError, iip3.Iip3Error, figures.FigureError) as error:
         print(f"model_bench: {error}", file=sys.stderr)
         return 1
 

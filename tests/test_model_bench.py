@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "model"
 
 model_bench = load_script("model_bench")
-figures = load_script("figures")
+icarus = model_bench.icarus
 
 FREQ = 1e9
 
@@ -85,35 +85,14 @@ def test_cubic_term_is_compressive(a1):
 
 # fit file
 
-def test_read_fit_of_the_case():
-    codes = model_bench.read_fit(CASES / "flat" / "kisbal_fit.txt")
-    assert sorted(codes) == [3]
-    assert codes[3]["a3"] == pytest.approx(-106.6667, rel=1e-4)
-
-
-def test_write_then_read_fit(tmp_path):
-    parameters = {name: float(index + 1) for index, name in enumerate(model_bench.PARAMETERS)}
-    model_bench.write_fit(tmp_path / "fit.txt", 5, parameters)
-    assert model_bench.read_fit(tmp_path / "fit.txt") == {5: parameters}
-
-
-@pytest.mark.parametrize("edit, message", [
-    (lambda lines: lines[:-1], "lacks tau"),
-    (lambda lines: lines + ["3 gain"], "not 'code name value'"),
-    (lambda lines: lines + ["3 gain_q 1.0"], "not 'code name value'"),
-    (lambda lines: lines + ["8 gain_p 1.0"], "not 'code name value'"),
-    (lambda lines: [], "no parameters"),
-])
-def test_read_fit_fails_on_a_bad_file(tmp_path, edit, message):
-    lines = edit((CASES / "flat" / "kisbal_fit.txt").read_text().splitlines())
-    (tmp_path / "fit.txt").write_text("".join(line + "\n" for line in lines))
-    with pytest.raises(model_bench.ModelError, match=message):
-        model_bench.read_fit(tmp_path / "fit.txt")
-
-
-def test_read_fit_fails_on_a_missing_file(tmp_path):
-    with pytest.raises(model_bench.ModelError, match="not found"):
-        model_bench.read_fit(tmp_path / "fit.txt")
+def test_written_fit_drives_the_model(tmp_path):
+    parameters = {}
+    for line in (CASES / "flat" / "kisbal_fit.txt").read_text().splitlines():
+        code, name, value = line.split()
+        parameters[name] = float(value)
+    model_bench.write_fit(tmp_path / "kisbal_fit.txt", 3, parameters)
+    written = model_bench.model(tmp_path, 3, 0.5)
+    assert written["gain_db"] == pytest.approx(20 * math.log10(8 / math.hypot(1, 1 / 2.2)), abs=0.05)
 
 
 # decks
@@ -156,8 +135,15 @@ def test_model_follows_the_input_gain(tmp_path):
 
 
 def test_model_fails_on_a_code_without_fit(tmp_path):
-    with pytest.raises(model_bench.ModelError, match="failed"):
+    with pytest.raises(icarus.IcarusError, match="vvp exited"):
         model_run(tmp_path, code=4)
+
+
+def test_model_fails_on_an_incomplete_fit(tmp_path):
+    lines = (CASES / "flat" / "kisbal_fit.txt").read_text().splitlines()
+    (tmp_path / "kisbal_fit.txt").write_text("\n".join(line for line in lines if " tau " not in line) + "\n")
+    with pytest.raises(icarus.IcarusError, match="vvp exited"):
+        model_bench.model(tmp_path, 3, 0.5)
 
 
 def test_main_fails_without_the_signoff_folders(monkeypatch, capsys):
@@ -167,14 +153,7 @@ def test_main_fails_without_the_signoff_folders(monkeypatch, capsys):
     assert "not set" in capsys.readouterr().err
 
 
-def test_run_fails_on_stderr_when_quiet(tmp_path):
-    model_bench.run(["sh", "-c", "echo note >&2"], tmp_path, "tool.log")
-    with pytest.raises(model_bench.ModelError, match="wrote to stderr: VVP ERROR"):
-        model_bench.run(["sh", "-c", "echo 'VVP ERROR: width' >&2"], tmp_path, "tool.log", quiet=True)
-    assert "VVP ERROR" in (tmp_path / "tool.log").read_text()
-
-
 def test_model_fails_on_a_garbled_fit(tmp_path):
     (tmp_path / "kisbal_fit.txt").write_text("3 gain_p four\n")
-    with pytest.raises(model_bench.ModelError, match="failed"):
+    with pytest.raises(icarus.IcarusError, match="vvp exited"):
         model_bench.model(tmp_path, 3, 0.5)

@@ -22,33 +22,45 @@ def kit_models(pdk_root):
     return models
 
 
-def run(name, command, work, time_limit=TIME_LIMIT_S):
+def run(name, command, work, time_limit=TIME_LIMIT_S, log=None):
     try:
-        result = subprocess.run(command, capture_output=True, text=True, timeout=time_limit)
+        result = subprocess.run(command, cwd=work, capture_output=True, text=True, timeout=time_limit)
     except FileNotFoundError:
         raise IcarusError(f"{name} is not installed") from None
     except subprocess.TimeoutExpired:
         raise IcarusError(f"{name} ran longer than {time_limit} s") from None
-    (work / f"{name}.log").write_text(result.stdout + result.stderr)
+    log = work / f"{log or name}.log"
+    log.write_text(result.stdout + result.stderr)
     if result.returncode != 0:
-        raise IcarusError(f"{name} exited with {result.returncode}, see {work / f'{name}.log'}")
+        raise IcarusError(f"{name} exited with {result.returncode}, see {log}")
     return result
 
 
-def simulate(work, top, sources, defines=(), time_limit=TIME_LIMIT_S):
-    """Testbench output of top, compiled with the kit's models; vvp keeps its exit code after
-    some runtime errors and reports them on stderr, so anything there fails."""
+def compile_image(work, top, sources, defines=(), time_limit=TIME_LIMIT_S):
+    """vvp image of top with the kit's cell models."""
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
         raise IcarusError("PDK_ROOT is not set")
+    work = Path(work).resolve()
     image = work / f"{top}.vvp"
     command = ["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=", *defines, "-s", top, "-o", str(image)]
     command += [str(path) for path in kit_models(pdk_root) + list(sources)]
     run("iverilog", command, work, time_limit)
-    result = run("vvp", ["vvp", "-n", str(image)], work, time_limit)
+    return image
+
+
+def run_image(image, work, plusargs=(), log="vvp", time_limit=TIME_LIMIT_S):
+    """Output of a vvp run; vvp keeps its exit code after some runtime errors and reports them
+    on stderr, so anything there fails."""
+    work = Path(work).resolve()
+    result = run("vvp", ["vvp", "-n", str(Path(image).resolve()), *plusargs], work, time_limit, log)
     if result.stderr.strip():
-        raise IcarusError(f"vvp wrote to stderr, see {work / 'vvp.log'}")
+        raise IcarusError(f"vvp wrote to stderr: {result.stderr.strip().splitlines()[0]}, see {work / f'{log}.log'}")
     return result.stdout
+
+
+def simulate(work, top, sources, defines=(), time_limit=TIME_LIMIT_S):
+    return run_image(compile_image(work, top, sources, defines, time_limit), work, time_limit=time_limit)
 
 
 def parser(description):
