@@ -147,3 +147,8 @@ Noise figure above 5.5 dB at the band edges
 -------------------------------------------
 
 The noise figure over the band (``make noise-band``, extracted core) rises at both edges. At ss_hot it is 5.79 dB at 0.4 GHz and up to 6.44 dB at 2.4 GHz, and at ff_hot 6.06 dB at 0.4 GHz and up to 6.10 dB at 2.4 GHz, against 4.73 and 4.89 dB at 1 GHz. The specification sets the noise figure at 1 GHz only, so no row fails. The cause was not run down; the choke's reactance at the low edge and the falling gain at the high edge are the likely terms.
+
+Reset test counted every output unknown
+---------------------------------------
+
+The first reset testbench printed 4 unknown outputs when only PRE was X. In Icarus 13, ``$isunknown`` of a bit taken with a loop index from a local vector of an automatic task returned 1 for every bit. The testbench now takes ``$isunknown`` of each output signal directly and counts with ``$countones``.
