@@ -1,4 +1,6 @@
 PDK_ROOT ?= /opt/pdk
+FLOW_HOME ?= /opt/orfs/flow
+export FLOW_HOME
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL_BENCHES := ac noise function standby model noise_check s11_check logic reset flow
@@ -49,7 +51,9 @@ typical: seq layout
 		signoff sim signoff/kisbal.toml $$bench --corner tt || exit 1; \
 	done
 
-test: unit signoff
+# the measurement tests take one core beside the sign-off runs
+test:
+	$(MAKE) -j2 unit signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -228,25 +232,34 @@ model-fit: seq layout
 		cat build/records/model_fit/spec/model/tt/kisbal_fit.txt; } > model/kisbal_fit_tt.txt
 	cat build/records/model_fit.log
 
-# IIP3 of the model against trim code at every corner, outside CI, three runs at a time, with
+# IIP3 of the model against trim code at every corner, outside CI, MODEL_CODES_JOBS runs at a
+# time (each runs its two transistor two-tone levels side by side, so two simulators a run), with
 # the transistor two-tone table of make twotone and the gm3 record of make gm3 beside it. The
 # schematic core is the default, as for make twotone (MODEL_CODES_VIEW= fits the extraction).
+# MODEL_CODES_DCR sets the choke's dc resistance; it is always given, because without it the
+# low-resistance row of the model bench would add a second run to every code. Another value than
+# the deck's 19.6 ohm writes its own folder and plot (make model-codes MODEL_CODES_DCR=1).
 MODEL_CODES_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+MODEL_CODES_JOBS := 3
 MODEL_CODES_VIEW := --schematic
+MODEL_CODES_DCR := 19.6
+MODEL_CODES_SUFFIX := $(if $(filter-out 19.6,$(MODEL_CODES_DCR)),_dcr$(MODEL_CODES_DCR))
+MODEL_CODES_DIR := build/model_codes$(MODEL_CODES_SUFFIX)
 MODEL_CODES_RUNS := $(foreach corner,$(MODEL_CODES_CORNERS),$(addprefix $(corner)_code,0 1 2 3 4 5 6 7))
 
 .PHONY: model-codes
 
 model-codes: seq layout
-	rm -rf build/model_codes
-	mkdir -p build/model_codes
-	-$(MAKE) -j3 -k $(MODEL_CODES_RUNS:%=build/model_codes/%.log)
-	$(PYTHON) scripts/iip3_codes.py --runs-in build/model_codes --transistor build/twotone/iip3_codes.csv \
-		--gm3 build/records/gm3.txt --table build/model_codes/iip3_codes.csv --plot doc/plots/iip3_codes.png \
-		--label "model bench against trim code, $(if $(MODEL_CODES_VIEW),schematic,extracted) core, run on $$(date +%Y-%m-%d)" \
-		$(MODEL_CODES_RUNS) | tee build/model_codes/peaks.txt
+	rm -rf $(MODEL_CODES_DIR)
+	mkdir -p $(MODEL_CODES_DIR)
+	-$(MAKE) -j$(MODEL_CODES_JOBS) -k $(MODEL_CODES_RUNS:%=$(MODEL_CODES_DIR)/%.log)
+	$(PYTHON) scripts/iip3_codes.py --runs-in $(MODEL_CODES_DIR) --transistor build/twotone/iip3_codes.csv \
+		--gm3 build/records/gm3.txt --table $(MODEL_CODES_DIR)/iip3_codes.csv \
+		--plot doc/plots/iip3_codes$(MODEL_CODES_SUFFIX).png \
+		--label "model bench against trim code, $(if $(MODEL_CODES_VIEW),schematic,extracted) core, choke of $(MODEL_CODES_DCR) ohm at dc, run on $$(date +%Y-%m-%d)" \
+		$(MODEL_CODES_RUNS) | tee $(MODEL_CODES_DIR)/peaks.txt
 
-build/model_codes/%.log:
+$(MODEL_CODES_DIR)/%.log:
 	signoff sim signoff/records/kisbal_records.toml model -j 1 $(MODEL_CODES_VIEW) \
 		--corner $(firstword $(subst _code, ,$*)) --at code=$(lastword $(subst _code, ,$*)) \
-		--out build/model_codes/$* > $@.part 2>&1 && mv $@.part $@
+		--at dcr=$(MODEL_CODES_DCR) --out $(MODEL_CODES_DIR)/$* > $@.part 2>&1 && mv $@.part $@

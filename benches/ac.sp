@@ -16,6 +16,12 @@ xchoke rf_in 0 board_choke dcr={dcr}
 .control
 set num_threads=1
 op
+
+* operating point of every mos
+* altshow keeps each device's full name, which the default table cuts at 21 characters
+set altshow
+show m : vds vdsat > mos_op.txt
+
 print v(rf_in) v(xbench.xdut.xcore.dp) v(xbench.xdut.xcore.dn) v(outp) v(outn) i(vdd) v(xbench.xdut.xcore.fdp) v(xbench.xdut.xcore.fdn) v(xbench.xdut.vbf) v(xbench.xdut.xcore.cx) v(xbench.xdut.vcas)
 
 * output levels, enabled with no signal

@@ -23,8 +23,9 @@ cload out vss 200f
 .ends board_load
 
 * reference current with real compliance: a pmos mirror on the driver supply, fed by 100 uA
-.subckt board_iref iref vdrv vss
-iset bias vss 100u
+* until off_at, when a duty-cycled radio may switch it off (the default is past every run)
+.subckt board_iref iref vdrv vss off_at=1
+iset bias vss pwl(0 100u {off_at} 100u {off_at + 1n} 0)
 xref bias bias vdrv vdrv sky130_fd_pr__pfet_01v8 w=40 l=2 nf=4 ad=5.8 as=6.96 pd=41.16 ps=50.16
 xout iref bias vdrv vdrv sky130_fd_pr__pfet_01v8 w=40 l=2 nf=4 ad=5.8 as=6.96 pd=41.16 ps=50.16
 .ends board_iref

@@ -1,16 +1,17 @@
-kisbal model_ac: operating point, gains at 1 GHz and input noise of the enabled analog cells
+kisbal model_ac: operating point, gains over the band and input noise of the enabled analog cells
 
 .include circuits/kisbal.spice
 .include benches/board.spice
 
 .param code=-1
+.param dcr=19.6
 
 vdd vdd 0 {vdd}
 vdrv vdrv 0 {vdd}
 vsrc src 0 dc 0 ac 1
 rsrc src port 50 noisy=0
 xbench port rf_in outp outn vdd vdrv 0 board_enabled code={code}
-xchoke rf_in 0 board_choke
+xchoke rf_in 0 board_choke dcr={dcr}
 
 .control
 set num_threads=1
@@ -25,22 +26,13 @@ echo "outn_active = $&outn_active" >> model_ac.txt
 let drop_final = v(vdd) - v(xbench.xdut.xcore.dp)
 echo "drop_final = $&drop_final" >> model_ac.txt
 
-ac lin 1 1e9 1e9
-let gain_p = v(outp)/v(rf_in)
-let gain_n = v(outn)/v(rf_in)
-let input = v(rf_in)/v(src)
-let gain_p_real = real(gain_p)
-let gain_p_imag = imag(gain_p)
-let gain_n_real = real(gain_n)
-let gain_n_imag = imag(gain_n)
-let input_real = real(input)
-let input_imag = imag(input)
-echo "gain_p_real = $&gain_p_real" >> model_ac.txt
-echo "gain_p_imag = $&gain_p_imag" >> model_ac.txt
-echo "gain_n_real = $&gain_n_real" >> model_ac.txt
-echo "gain_n_imag = $&gain_n_imag" >> model_ac.txt
-echo "input_real = $&input_real" >> model_ac.txt
-echo "input_imag = $&input_imag" >> model_ac.txt
+* 100 MHz steps put points on both band edges and on 1 GHz
+ac lin 21 0.4e9 2.4e9
+let src = v(src)
+let rfin = v(rf_in)
+set wr_singlescale
+set wr_vecnames
+wrdata model_ac.dat src rfin outp outn
 
 * input-referred to the source emf; the source itself is noiseless
 noise v(outp,outn) vsrc lin 1 1e9 1e9

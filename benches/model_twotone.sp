@@ -4,6 +4,7 @@ kisbal model_twotone: third-order term of the enabled analog cells from one two-
 .include benches/board.spice
 
 .param code=-1
+.param dcr=19.6
 
 * tones of equal available power 20 MHz apart, so one 50 ns window holds whole periods of
 * the tones and of the products at 0.98 and 1.04 GHz
@@ -27,7 +28,7 @@ vtone1 src mid dc 0 sin(0 {amplitude} {freq1})
 vtone2 mid 0 dc 0 sin(0 {amplitude} {freq2})
 rsrc src port 50
 xbench port rf_in outp outn vdd vdrv 0 board_enabled code={code}
-xchoke rf_in 0 board_choke
+xchoke rf_in 0 board_choke dcr={dcr}
 
 .control
 set num_threads=1

@@ -4,6 +4,7 @@ kisbal model_wake: analog cells from power-down through the sequencer's precharg
 .include benches/board.spice
 
 .param code=-1
+.param dcr=19.6
 
 * pd falls and pre rises at the same gated clock edge, and pre lasts four 31.25 ns cycles
 .param wake=50n
@@ -25,7 +26,7 @@ xiref iref vdrv 0 board_iref
 vsrc src 0 0
 rsrc src port 50
 xinput port rf_in 0 board_input
-xchoke rf_in 0 board_choke
+xchoke rf_in 0 board_choke dcr={dcr}
 xdut rf_in iref trim2 trim1 trim0 pd pd_b pre outp outn vdd 0 kisbal_analog
 xloadp outp 0 board_load
 xloadn outn 0 board_load

@@ -1,5 +1,7 @@
 kisbal noise: noise figure at 1 GHz
 
+.include circuits/kisbal_bias.spice
+.include circuits/kisbal_trim.spice
 .include circuits/kisbal.spice
 .include benches/board.spice
 

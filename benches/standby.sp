@@ -3,12 +3,18 @@ kisbal standby: power-down current and node levels with the clock running
 .include circuits/kisbal.spice
 .include benches/board.spice
 
-* supplies ramp with en low, and en stays low
+* supplies ramp with en low, and en stays low unless iref_on=0
 vdd vdd 0 pwl(0 0 200n {vdd})
 vdrv vdrv 0 pwl(0 0 200n {vdd})
 vclk clkin 0 pulse(0 {vdd} 0 0.5n 0.5n 15.125n 31.25n)
+
+* iref_on=0 wakes the macro once and switches the reference source off as en falls, which
+* leaves an iref that nothing holds at its enabled level, away from the rails
+.param iref_on=1
+.param sleep_at=750n
+ven enin 0 pwl(0 0 251n 0 251.5n {vdd*(1 - iref_on)} {sleep_at} {vdd*(1 - iref_on)} {sleep_at + 0.5n} 0)
 xdclk clkin clk vdrv 0 board_driver
-xden 0 en vdrv 0 board_driver
+xden enin en vdrv 0 board_driver
 .param code=-1
 xcode trim2 trim1 trim0 vdrv 0 board_code code={code}
 
@@ -20,7 +26,7 @@ xchoke rf_in 0 board_choke dcr={dcr}
 * the reference current is measured too, since a macro that sinks it in power-down costs
 * the radio the same as supply current
 viref irefin iref 0
-xiref irefin vdrv 0 board_iref
+xiref irefin vdrv 0 board_iref off_at={iref_on ? 1 : sleep_at}
 xdut rf_in iref clk en trim2 trim1 trim0 outp outn ready vdd 0 kisbal
 xloadp outp 0 board_load
 xloadn outn 0 board_load

@@ -4,8 +4,8 @@
 
 * reference diode with a footer switch; the footer opens on pd, so the pin rises to the
 * source's rail instead of sinking 100 uA, and the foot is pulled to vdd so nothing floats
-* 8 um at 100 uA, 1/13 of a follower tail
-xmnref iref iref foot vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* two tail fingers at 100 uA, 1/15 of a follower tail, and as long as the tail
+xmnref iref iref foot vss sky130_fd_pr__nfet_01v8 w=8 l=0.65 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 * 20 um: about 4 mV at 100 uA with vdd on the gate, also at 1.62 V
 xmfoot foot pd_b vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 xupfoot foot pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -16,8 +16,9 @@ xrvbf iref vbf vss sky130_fd_pr__res_high_po w=0.69 l=2.8
 xcvbf vbf vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
 * pmos mirror, 50 uA reference; 10 um per 12.5 uA keeps vsg near 1.1 V for headroom at 1.62 V
-* the nmos side has a footer half the size of the diode's, so both drop the same
-xmnp pref iref footp vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* the nmos side is one finger of the diode, at its length, and has a footer half the size of
+* the diode's, so both drop the same
+xmnp pref iref footp vss sky130_fd_pr__nfet_01v8 w=4 l=0.65 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmfootp footp pd_b vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=11.16 ps=21.16
 xupfootp footp pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpref pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=6.96 pd=41.16 ps=50.16
@@ -43,10 +44,10 @@ xrvf x1 vg1 vss sky130_fd_pr__res_high_po w=1.41 l=3.3
 * bypass at the m1 gate
 xcvg1 vg1 vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
-* m2 replica, one unit finger (1/100 of m2) under a cascode finger, so its vds matches the
-* 0.45 V of m2 rather than its own vgs; then rb2 to the ac-coupled gate
-xm2c vg2 vcr c2r vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm2r c2r vg2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* m2 replica, 1/100 of m2 in m2's 2 um fingers, under a cascode of mc's fingers, so its vds matches
+* the 0.45 V of m2 rather than its own vgs; then rb2 to the ac-coupled gate
+xm2c vg2 vcr c2r vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xm2r c2r vg2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xrb2 vg2 g2 vss sky130_fd_pr__res_high_po w=0.69 l=20.2
 * precharge shorts rb2 while pre is high
 xmpren vg2 pre g2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -58,13 +59,13 @@ xmprej pre_b pre vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4
 * are at the rails, where they see full gate drive
 xmpsw psw pre_b vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 xmpp g2 pref psw vdd sky130_fd_pr__pfet_01v8 w=88 l=0.5 nf=8 ad=12.76 as=15.95 pd=90.32 ps=112.9
-xm2pc g2 vcr c2p vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xm2p c2p g2 s2p vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xm2pc g2 vcr c2p vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+xm2p c2p g2 s2p vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 xm2ps s2p pre vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xuppsw psw pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* cascode gate: one finger of mc at 50 uA over a resistor that sets cx near 0.45 V
-xmcr vcr vcr scr vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* cascode gate: two fingers of mc at 50 uA over a resistor that sets cx near 0.45 V
+xmcr vcr vcr scr vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xrcas scr vss vss sky130_fd_pr__res_high_po w=0.69 l=20.1
 xrvcas vcr vcas vss sky130_fd_pr__res_high_po w=0.69 l=5
 xcvcas vcas vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
@@ -81,7 +82,7 @@ xrw4 sw3 sw4 vss sky130_fd_pr__res_high_po w=2.85 l=1.375
 xrw5 sw4 sw5 vss sky130_fd_pr__res_high_po w=2.85 l=1.375
 xrw6 sw5 vss vss sky130_fd_pr__res_high_po w=2.85 l=1.375
 
-* power-down clamps on bias nodes; iref and vbf are left at the pin's rail, where the tails
+* power-down clamps on bias nodes; iref and vbf are pulled to vdd below, where the tails
 * hold the outputs low while the drain switches are open
 xkg1r g1r pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xkvg1 vg1 pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -90,9 +91,17 @@ xkg2 g2 pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps
 xkvcr vcr pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xkvcas vcas pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xkna na pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* the replica's inner nodes lose their path to vss once g2 is clamped, so they are clamped too
+xkc2p c2p pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xks2p s2p pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * pull-up on the pmos mirror gate
 xupref pref pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* pull-up on iref, so iref and vbf sit at vdd in power-down also with the reference source off.
+* vdd is the rail of the source's compliance, so a source left on drives no current through it.
+* 1 um holds the pin against leakage alone, and leaks about 20 nA into the enabled reference at ff_hot
+xupiref iref pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * wire-load estimates
 cw_vg1 vg1 vss 20f

@@ -9,24 +9,26 @@ xm1 d1 vg1 rf_in vss sky130_fd_pr__nfet_01v8 w=96 l=0.15 nf=24 ad=13.92 as=15.08
 xm1c dp vcas d1 vss sky130_fd_pr__nfet_01v8 w=96 l=0.15 nf=24 ad=13.92 as=15.08 pd=102.96 ps=111.54
 
 * common-source pair on one cascode
-* 100 unit fingers near gm/Id of 11: gm2 near 55 mS at 5.4 mA with a small negative gm3, which
-* costs less current than the same gm at a higher overdrive
-xm2 cx g2 vss vss sky130_fd_pr__nfet_01v8 w=400 l=0.15 nf=100 ad=58.0 as=59.16 pd=429.0 ps=437.58
+* 400 um near gm/Id of 11: gm2 near 55 mS at 5.4 mA with a small negative gm3, which
+* costs less current than the same gm at a higher overdrive. 2 um fingers: the gate resistance of
+* 4 um fingers added about 0.14 dB to the noise figure
+xm2 cx g2 vss vss sky130_fd_pr__nfet_01v8 w=400 l=0.15 nf=200 ad=58.0 as=58.58 pd=458.0 ps=462.58
 * 52 unit fingers below threshold: their positive gm3 nulls that of M2 near 0.64 V at tt,
-* against the larger drain swing of the 78 ohm r2
+* against the larger drain swing of the 87 ohm r2
 xm3 cx g3 vss vss sky130_fd_pr__nfet_01v8 w=208 l=0.15 nf=52 ad=30.16 as=31.32 pd=223.08 ps=231.66
-* 100 fingers with cx near 0.45 V: the cascode node moves little with the current, and a moving
-* cx adds to the negative gm3 of M2
-xmc dn vcas cx vss sky130_fd_pr__nfet_01v8 w=400 l=0.15 nf=100 ad=58.0 as=59.16 pd=429.0 ps=437.58
+* 400 um with cx near 0.45 V: the cascode node moves little with the current, and a moving
+* cx adds to the negative gm3 of M2. Fingers as M2's, since both share the rows
+xmc dn vcas cx vss sky130_fd_pr__nfet_01v8 w=400 l=0.15 nf=200 ad=58.0 as=58.58 pd=458.0 ps=462.58
 
 * ac coupling to the common-source gates
 * 6 pF passes about 90% of the input to g2; bottom plates on the gate side
 xcc2 rf_in g2 sky130_fd_pr__cap_mim_m3_1 w=55 l=55
 xcc3 rf_in g3 sky130_fd_pr__cap_mim_m3_1 w=36 l=36
 
-* loads from one 782 ohm res_high_po unit, interdigitated: r1 four units (196 ohm), r2 ten
-* (78 ohm), so that (gm1 + gmb1) r1 = gm2 k r2; the higher gain keeps the noise of the
-* loads and followers down at the hot corners
+* loads from one 782 ohm res_high_po unit, interdigitated: r1 four units (196 ohm), r2 nine
+* (87 ohm), so that (gm1 + gmb1) r1 = gm2 k r2 with m2 in 2 um fingers, whose gm at m2's current is
+* about 10% below that of 4 um fingers; the higher gain keeps the noise of the loads and followers
+* down at the hot corners
 xr1a vdd dp vss sky130_fd_pr__res_high_po w=2.85 l=5.6
 xr1b vdd dp vss sky130_fd_pr__res_high_po w=2.85 l=5.6
 xr1c vdd dp vss sky130_fd_pr__res_high_po w=2.85 l=5.6
@@ -40,23 +42,24 @@ xr2f vdd dn vss sky130_fd_pr__res_high_po w=2.85 l=5.6
 xr2g vdd dn vss sky130_fd_pr__res_high_po w=2.85 l=5.6
 xr2h vdd dn vss sky130_fd_pr__res_high_po w=2.85 l=5.6
 xr2i vdd dn vss sky130_fd_pr__res_high_po w=2.85 l=5.6
-xr2j vdd dn vss sky130_fd_pr__res_high_po w=2.85 l=5.6
 
 * output followers, body tied to source in an isolated p-well to save the body effect
-* 72 fingers below threshold: 1/gm near 50 ohm at 1.3 mA, and low noise against the tail
+* 72 fingers below threshold: 1/gm near 34 ohm at 1.9 mA (tt), and low noise against the tail
 xmfp fdp dp outp outp sky130_fd_pr__nfet_01v8 w=288 l=0.15 nf=72 ad=41.76 as=42.92 pd=308.88 ps=317.46
 xmfn fdn dn outn outn sky130_fd_pr__nfet_01v8 w=288 l=0.15 nf=72 ad=41.76 as=42.92 pd=308.88 ps=317.46
 
 * drain switches, open in power-down so the followers can't drive their clamps
-* 48 um at 0.18 um: about 0.15 V drop at 1.3 mA at ss_cold; at 0.15 um the kit's pfet leaks
+* 48 um at 0.18 um: about 0.21 V drop at 1.7 mA at ss_cold; at 0.15 um the kit's pfet leaks
 * about 5 uA here at ff_hot with vdd across it, at 0.18 um about 30 nA
 xmsp fdp pd vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.18 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06
 xmsn fdn pd vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.18 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06
 
-* follower tails, 13:1 from the 8 um reference diode on vbf; 2 um long, so their noise current
-* stays small against the follower gm
-xmtp outp vbf vss vss sky130_fd_pr__nfet_01v8 w=104 l=2 nf=26 ad=15.08 as=16.24 pd=111.54 ps=120.12
-xmtn outn vbf vss vss sky130_fd_pr__nfet_01v8 w=104 l=2 nf=26 ad=15.08 as=16.24 pd=111.54 ps=120.12
+* follower tails, 15:1 from the reference diode on vbf (1.5 mA)
+* 0.65 um long for a vdsat near 0.27 V at ss_hot, where outn sits near 0.4 V at 1.62 V; at 2 um
+* they needed 0.46 V there and left saturation. 30 fingers rather than 26 raise the follower gm
+* against the larger noise current of the shorter tails.
+xmtp outp vbf vss vss sky130_fd_pr__nfet_01v8 w=120 l=0.65 nf=30 ad=17.4 as=18.56 pd=128.7 ps=137.28
+xmtn outn vbf vss vss sky130_fd_pr__nfet_01v8 w=120 l=0.65 nf=30 ad=17.4 as=18.56 pd=128.7 ps=137.28
 
 * power-down clamps
 xmop outp pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

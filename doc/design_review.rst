@@ -167,3 +167,53 @@ The third review read the netlists, the benches and the waveforms of a clean run
      - medium
      - The datasheet code of each corner comes from the whole-circuit two-tone test on transistors (benches/twotone.sp, ``make twotone``). The model's third-order term is fitted from one whole-circuit two-tone level at each corner (model bench), never from the pair's gm3.
      - the sweep of IIP3 against code at five corners on transistors and on the model (``make twotone``, ``make model-codes``, datasheet, linearity); rows iip3 and iip3_stretch on the model bench
+
+Review of the drawn core, the model and the flow
+------------------------------------------------
+
+The fourth review extracted the drawn core with the resistance of its wiring, read the operating point of every device at the slow corners, compared the model with the ac bench away from its fit point, and ran slips of the circuit through the model bench. The figures of the fixes below come from the sign-off run named in the README unless a run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - RV10
+     - With wire resistance extracted, M2 lost about 2 mA, and the gain imbalance (5.5 dB), the noise figure (5.1 to 6.4 dB) and the gain missed at tt, ss_hot and ff_hot. VSS reached its port through the thin substrate ring, DN rose through single via3 cuts, and M2's replica returned to another point than M2's source.
+     - high
+     - VDD and VSS are straps on met5 with via stacks to every source strap, the ports are labelled on them, and the VSS label sits among M2's runs, where the replica returns. The layout script checks every DC path against its branch current at 105 C and writes no GDS when one falls short. The noise of the wiring then showed the gate resistance of M2's 4 um fingers, so M2 and MC are now drawn in 2 um fingers (design failures).
+     - signoff/kisbal_core_rc.toml (ac and noise with wire resistance, rows rc_gain, rc_s11, rc_noise_figure, rc_gain_imbalance, rc_phase_imbalance at every corner); tests/test_layout_currents.py (an under-sized path is named and no GDS is written); the comparison of both extractions in the layout README
+   * - RV11
+     - At ss_hot both follower tails were out of saturation, and the followers set IIP3 at the slow corners (-3.0 dBm at ss_hot). No row saw a device out of saturation.
+     - high
+     - Follower tails 0.65 um long with 30 fingers at 15:1, with the reference diode and its mirror finger at the same length (design failures).
+     - rows saturation_margin (kisbal.toml, capacitance extraction) and rc_saturation_margin (wire resistance) at every corner, from the operating point of the ac bench over M1, M1C, M2, M3, MC, the followers and their tails (scripts/saturation.py, tests/test_saturation.py); row iip3_margin (model IIP3 at least 0 dBm at every corner)
+   * - RV12
+     - The auxiliary device M3 lowers the whole-circuit IIP3 at every bias, so the trim can only lower it.
+     - high
+     - Open. The redesign of the pair, its auxiliary and the trim follows this change, because it redraws the core again.
+     - none yet
+   * - RV13
+     - The model's single pole per output missed the ac bench by up to +1.27 dB at 0.4 GHz and -1.47 dB at 2.4 GHz, and its IM3 slope rested on one transistor level.
+     - medium
+     - Each output has a pole pair and a zero, fitted to the ac sweep over the band. The fit run adds a transistor two-tone level at -35 dBm beside the fit level of -30 dBm. The datasheet says what the model leaves out.
+     - rows model_gain_agreement_low and model_gain_agreement_high (within 1 dB at 0.4 and 2.4 GHz) and fit_im3_slope (2.7 to 3.3) at every corner; tests/test_model_bench.py
+   * - RV14
+     - The planted model fault stops the fit, which the fault check counts as no catch.
+     - medium
+     - Slips that take a device out of saturation at the slow corners were run through the model bench (design failures). None took the model's IIP3 below -10 dBm while the fit stood. The lowest was -9.5 dBm at ss_cold, with the tails' bias filter on the foot of the reference diode.
+     - fault check of signoff/kisbal.toml; the fault stays a listed miss on the pending list
+   * - RV15
+     - IIP3 and the datasheet codes rested on a choke of 19.6 ohm at DC only.
+     - medium
+     - The model bench's decks take the choke's DC resistance, and ``make model-codes MODEL_CODES_DCR=1`` sweeps the codes with a choke of 1 ohm.
+     - row iip3_low_dcr (model IIP3 at least -10 dBm at every corner with dcr = 1)
+   * - RV16
+     - In power-down with the reference source switched off, IREF and VBF floated.
+     - low
+     - A PMOS pull-up on IREF in the bias cell, on PD_B, and NMOS clamps on the inner nodes of M2's precharge replica, which the new case found afloat.
+     - rows standby_current_iref_off and standby_floating_nodes_iref_off of the standby bench at every corner (the macro wakes once, then the source switches off as EN falls)

@@ -152,3 +152,33 @@ Reset test counted every output unknown
 ---------------------------------------
 
 The first reset testbench printed 4 unknown outputs when only PRE was X. In Icarus 13, ``$isunknown`` of a bit taken with a loop index from a local vector of an automatic task returned 1 for every bit. The testbench now takes ``$isunknown`` of each output signal directly and counts with ``$countones``.
+
+Core starved through its wiring
+-------------------------------
+
+The first drawn core met every row with its capacitance extracted, but extracted with the resistance of its wiring as well, M2 lost about 2 mA and the supply current fell from 11.3 to 8.8 mA at tt. The gain imbalance read 5.5 dB and the noise figure 5.1 to 6.4 dB. VSS reached its port only through the 0.5 um met1 of the substrate ring, DN rose through six single via3 cuts, and M2's bias replica returned to another point than M2's source. VDD and VSS are now straps on met5 with via stacks to every source strap, the ports sit on those straps with the VSS label among M2's runs, and the layout script checks each DC path against a table of its currents at 105 C and writes no GDS when one falls short.
+
+Follower tails out of saturation at the slow corners
+----------------------------------------------------
+
+At ss_hot both follower tails of 2 um length were out of saturation, since they need about 0.46 V of vdsat while OUTN sits near 0.4 V at 1.62 V, and the followers then set the slow-corner IIP3. The tails are now 0.65 um long with 30 fingers at 15:1 from the reference diode, which keeps at least 0.12 V of margin at ss_hot with the core extracted. Shorter tails alone raised the noise figure, because their noise current grows, so the tail gets four more fingers to raise the follower gm. Wider followers were tried too and raised the gain imbalance.
+
+Reference diode resized alone
+-----------------------------
+
+The reference diode was first shortened to the tails' 0.65 um on its own. The NMOS side of the PMOS mirror (one finger of the diode) was left at 2 um, so its vgs no longer matched and the mirror starved. That finger now has the diode's length.
+
+Replica nodes floating with the reference off
+---------------------------------------------
+
+With the reference source switched off after a wake-up, the new standby case found two nets of the bias cell afloat in power-down: the inner nodes of M2's precharge replica (C2P and S2P), which lose their path to VSS once G2 is clamped. Each has its own NMOS clamp on PD, which gave no floating node and 2.45 uA at tt.
+
+Gate resistance of the common-source device
+-------------------------------------------
+
+With the wiring resistance extracted, the noise figure at ff_hot was 5.61 dB against the limit of 5.5 dB, with 12.7% of the output noise from the core's wiring. About two thirds of that was the poly of M2's 4 um fingers (4.2% of the output noise on G2), and the rest the follower gates (2.3%), RF_IN, VSS and VBF. A wider G2 strap joined along the MIM plates took it to 5.58 dB, and follower gates contacted at both ends to 5.54 dB. M2 and MC are now four rows of 2 um fingers, which quarters M2's gate resistance, and the noise figure at ff_hot reads 5.41 dB.
+
+Common-source gain with 2 um fingers
+------------------------------------
+
+The first run with M2 and MC in 2 um fingers kept the M2 replica and the cascode bias in 4 um fingers. The kit models 2 um and 4 um fingers in different bins, so the mirror ratio moved, and the gain imbalance at ss_cold rose to 2.38 dB. The replicas now use the 2 um finger too. At the same current the 2 um fingers still gave the inverting output about 0.85 dB less gain at ss_hot, so R2 has nine units (87 ohm) instead of ten, which brought the gain imbalance back to 0.8 dB at the slow corners.

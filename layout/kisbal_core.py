@@ -1,20 +1,21 @@
 import argparse
 import os
+import sys
 
 import klayout.db as db
 
 # device counts of circuits/kisbal_core.spice
 M1_FINGERS = 24
 M1C_FINGERS = 24
-M2_FINGERS = 100
+M2_FINGERS = 200
 M3_FINGERS = 52
-MC_FINGERS = 100
+MC_FINGERS = 200
 FOLLOWER_FINGERS = 72
 SWITCH_FINGERS = 12
-TAIL_FINGERS = 26
+TAIL_FINGERS = 30
 TAIL_ROWS = 3
 R1_UNITS = 4
-R2_UNITS = 10
+R2_UNITS = 9
 CC2_UNITS = 7
 CC3_UNITS = 3
 
@@ -22,18 +23,28 @@ CC3_UNITS = 3
 FINGER_W = 4.0
 FINGER_L = 0.15
 SWITCH_L = 0.18
-TAIL_L = 2.0
+TAIL_L = 0.65
 CLAMP_W = 1.0
 RES_W = 2.85
 RES_L = 5.6
 RES_HEAD = 2.16
 MIM_SIDE = 20.785
 
+# follower column ties, from the column's left edge
+OUT_TIES = (7.0, 12.0)
+DRAIN_TIES = (13.5, 17.0)
+
+# m2 and mc in four rows of 2 um fingers, which quarter m2's gate resistance against two rows of 4 um;
+# met2 straps bottom to top: vss, cx, dn
+CASCODE_ROWS = 4
+CASCODE_W = 2.0
+CASCODE_STRAPS = (0.3, 0.6, 0.3)
+
 LAYERS = {
     "nwell": (64, 20), "dnwell": (64, 18), "diff": (65, 20), "tap": (65, 44),
     "poly": (66, 20), "licon": (66, 44), "polyres": (66, 13), "li": (67, 20),
     "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20),
-    "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20),
+    "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "via4": (71, 44), "met5": (72, 20),
     "capm": (89, 44), "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20),
     "rpm": (86, 20),
 }
@@ -44,12 +55,25 @@ CUTS = {
     "met1": ("via1", 0.15, 0.17, 0.085),
     "met2": ("via2", 0.2, 0.2, 0.085),
     "met3": ("via3", 0.2, 0.2, 0.09),
+    "met4": ("via4", 0.8, 0.8, 0.31),
 }
-METALS = ["li", "met1", "met2", "met3", "met4"]
+METALS = ["li", "met1", "met2", "met3", "met4", "met5"]
+
+# average-current limits of the kit's technology LEF at 90 C, in mA a cut or mA per um of width,
+# halved for 105 C (Black's law with 0.9 eV and n = 2 gives 0.57 for the 15 K)
+LIMITS_90C = {"mcon": 0.36, "via1": 0.29, "via2": 0.48, "via3": 0.48, "via4": 2.49,
+              "met1": 2.8, "met2": 2.8, "met3": 6.8, "met4": 6.8, "met5": 10.17}
+DERATE_105C = 0.5
+
+# highest dc currents at ff_cold and ff_hot (ac bench operating point), about 10% added, in mA:
+# the r1 branch runs vdd, r1, m1c, m1 to rf_in; the r2 branch vdd, r2, mc, m2 and m3 at the top
+# trim code to vss (m2 and m3 alone at the top code); each follower vdd, its switch, the follower and its tail to vss
+CURRENTS_MA = {"r1": 2.3, "r2": 7.0, "m2": 6.4, "m3": 0.6, "follower": 2.0, "vdd": 13.3, "vss": 11.0}
 
 GRID = 0.005
 SD = 0.29
 ROW_PITCH = FINGER_W + 1.9
+BAR_ROOM = 0.9
 
 
 def snap(value):
@@ -89,6 +113,7 @@ class Sketch:
         self.layout.dbu = 0.001
         self.cell = self.layout.create_cell(name)
         self.index = {key: self.layout.layer(*gds) for key, gds in LAYERS.items()}
+        self.carried = []
 
     def rect(self, layer, box):
         self.cell.shapes(self.index[layer]).insert(db.DBox(box.x1, box.y1, box.x2, box.y2))
@@ -104,15 +129,23 @@ class Sketch:
         for i in range(nx):
             for j in range(ny):
                 self.rect(layer, Box(x0 + i * pitch, y0 + j * pitch, x0 + i * pitch + size, y0 + j * pitch + size))
-        return Box(x0, y0, x0 + (nx - 1) * pitch + size, y0 + (ny - 1) * pitch + size)
+        placed = Box(x0, y0, x0 + (nx - 1) * pitch + size, y0 + (ny - 1) * pitch + size)
+        placed.count = nx * ny
+        return placed
 
-    def stack(self, box, bottom, top):
+    def stack(self, box, bottom, top, branch=None, parts=1):
         levels = METALS[METALS.index(bottom):METALS.index(top) + 1]
         for layer in levels:
             self.rect(layer, box)
         for layer in levels[:-1]:
-            self.cuts(CUTS[layer][0], box, *CUTS[layer][1:])
+            placed = self.cuts(CUTS[layer][0], box, *CUTS[layer][1:])
+            if branch:
+                self.carry(branch, CUTS[layer][0], placed.count, parts)
         return box
+
+    def carry(self, branch, layer, amount, parts=1):
+        # amount is a cut count, or the width in um across the current
+        self.carried.append((branch, layer, amount, parts))
 
     def label(self, layer, text, box):
         self.cell.shapes(self.index[layer]).insert(db.DText(text, db.DTrans(db.DVector(box.cx, box.cy))))
@@ -121,24 +154,86 @@ class Sketch:
 # connections
 
 def tie(sketch, boxes, span):
-    # met3 span, via2 onto each met2 box it crosses
+    # met3 span, via2 onto each met2 box it crosses; the arrays are kept on the span
     sketch.rect("met3", span)
-    for box in boxes:
-        if overlap(box, span):
-            sketch.cuts("via2", overlap(box, span), 0.2, 0.2, 0.085)
+    span.arrays = [sketch.cuts("via2", overlap(box, span), 0.2, 0.2, 0.085) for box in boxes if overlap(box, span)]
     return span
 
 
-def vertical(sketch, x, y1, y2, boxes):
-    return tie(sketch, boxes, Box(x - 0.3, y1, x + 0.3, y2))
+def vertical(sketch, x, y1, y2, boxes, width=0.6):
+    return tie(sketch, boxes, Box(x - width / 2, y1, x + width / 2, y2))
+
+
+def riser(sketch, branch, parts, x, y1, y2, boxes, width):
+    # a tie that carries one of parts equal shares of a branch, with via2 onto each strap it crosses
+    span = vertical(sketch, x, y1, y2, boxes, width)
+    sketch.carry(branch, "met3", width, parts)
+    for placed in span.arrays:
+        sketch.carry(branch, "via2", placed.count, parts * len(span.arrays))
+    return span
 
 
 def drop(sketch, upper, lower):
-    sketch.cuts("via1", overlap(upper, lower), 0.15, 0.17, 0.085)
+    return sketch.cuts("via1", overlap(upper, lower), 0.15, 0.17, 0.085)
 
 
 def up(sketch, box):
-    sketch.cuts("via3", box, 0.2, 0.2, 0.09)
+    return sketch.cuts("via3", box, 0.2, 0.2, 0.09)
+
+
+def supply_stack(sketch, strap, x1, x2, pad, branch, parts, upper=None):
+    # met2 strap up to met5: a met3 pad over x1 to x2, pad tall about the strap, and a met4 pad for
+    # via4 over upper (x1, x2), which may pass over met3 ties that the met3 pad must keep clear of
+    y1, y2 = strap.cy - pad / 2, strap.cy + pad / 2
+    box = sketch.rect("met3", Box(x1, y1, x2, y2))
+    left, right = upper or (x1, x2)
+    wide = sketch.rect("met4", Box(left, y1, right, y2))
+    arrays = [sketch.cuts("via2", overlap(strap, box), 0.2, 0.2, 0.085), sketch.cuts("via3", box, 0.2, 0.2, 0.09),
+              sketch.cuts("via4", wide, 0.8, 0.8, 0.31)]
+    for layer, placed in zip(("via2", "via3", "via4"), arrays):
+        sketch.carry(branch, layer, placed.count, parts)
+    return wide
+
+
+def free_spans(low, high, blocked, space=0.3):
+    # parts of low to high that keep space from every blocked (x1, x2)
+    spans, start = [], low
+    for x1, x2 in sorted(blocked):
+        if x2 + space <= start or x1 - space >= high:
+            continue
+        if x1 - space > start:
+            spans.append((start, x1 - space))
+        start = max(start, x2 + space)
+    if high > start:
+        spans.append((start, high))
+    return spans
+
+
+# current capacity
+
+def capacity_ma(layer, amount):
+    return LIMITS_90C[layer] * DERATE_105C * amount
+
+
+def shortfalls(carried, currents):
+    """Every drawn dc path whose cut count or width falls short of its share of its branch current."""
+    problems = []
+    for branch, layer, amount, parts in carried:
+        if branch not in currents:
+            problems.append(f"{branch}: no current in the table")
+            continue
+        if layer not in LIMITS_90C:
+            problems.append(f"{branch}: no current limit for {layer}")
+            continue
+        need, have = currents[branch] / parts, capacity_ma(layer, amount)
+        if have < need:
+            unit = "cuts" if layer.startswith("via") or layer == "mcon" else "um"
+            problems.append(f"{branch}: {layer} of {amount:g} {unit} carries {have:.3g} mA at 105 C, "
+                            f"{need:.3g} mA needed")
+    for branch in currents:
+        if not any(record[0] == branch for record in carried):
+            problems.append(f"{branch}: no path drawn")
+    return problems
 
 
 # taps and wells
@@ -188,7 +283,8 @@ def chain(*parts, dummies=False):
     return gates, nets
 
 
-def finger_row(sketch, x, y, gates, nets, w=FINGER_W, l=FINGER_L, pmos=False, bars=("top",)):
+def finger_row(sketch, x, y, gates, nets, w=FINGER_W, l=FINGER_L, pmos=False, bars=("top",), heights=None,
+               branch=None):
     pitch = l + SD
     n = len(gates)
     gap = 0.155 if pmos else 0.13
@@ -207,19 +303,26 @@ def finger_row(sketch, x, y, gates, nets, w=FINGER_W, l=FINGER_L, pmos=False, ba
     else:
         order = list(dict.fromkeys(nets))
         height = snap((w - 0.2 - 0.3 * (len(order) - 1)) / len(order))
-        for k, net in enumerate(order):
-            y1 = y + 0.1 + k * (height + 0.3)
+        heights = heights or [height] * len(order)
+        assert abs(sum(heights) + 0.3 * (len(order) - 1) - (w - 0.2)) < 1e-6, "straps must fill the row"
+        y1 = y + 0.1
+        for net, height in zip(order, heights):
             row.straps[net] = sketch.rect("met2", Box(x, y1, row.x2, y1 + height))
+            y1 = snap(y1 + height + 0.3)
 
-    # source and drain columns
+    # source and drain columns; with a branch, each column carries the row's share over its net's columns
     for i, net in enumerate(nets):
         centre = x + i * pitch + SD / 2
         column = Box(centre - 0.085, y, centre + 0.085, y + w)
         placed = sketch.cuts("licon", column, 0.17, 0.17, 0.06)
         sketch.rect("li", column.joined(placed.grown(0, 0.08)))
-        sketch.cuts("mcon", column, 0.17, 0.19, 0.06)
+        contacts = sketch.cuts("mcon", column, 0.17, 0.19, 0.06)
         metal = sketch.rect("met1", column.grown(0.045, 0))
-        drop(sketch, row.straps[net], metal)
+        vias = drop(sketch, row.straps[net], metal)
+        if branch:
+            parts = nets.count(net) / branch[1]
+            sketch.carry(branch[0], "mcon", contacts.count, parts)
+            sketch.carry(branch[0], "via1", vias.count, parts)
 
     # a contacted poly bar over each run of gates on one net, on each side named
     runs = []
@@ -361,8 +464,8 @@ def follower(sketch, x, y, gate, out, drain):
 
     # tails and clamp on the substrate; the shortest tail row is at the bottom, with the clamp beside it
     tail_x = x + (well_width - tail_width) / 2
-    tails = [finger_row(sketch, tail_x, y + k * ROW_PITCH, *chain((count, "vbf", "vss", out)), l=TAIL_L)
-             for k, count in enumerate(counts)]
+    tails = [finger_row(sketch, tail_x, y + k * ROW_PITCH, *chain((count, "vbf", "vss", out)), l=TAIL_L,
+                        branch=("follower", count / TAIL_FINGERS)) for k, count in enumerate(counts)]
     clamp = finger_row(sketch, tails[0].x2 + 0.65, y + 2.5, ["pd"], [out, "vss"], w=CLAMP_W)
     sketch.rect("met2", Box(tails[0].x2 - 0.5, clamp.straps[out].y1, clamp.straps[out].x2, clamp.straps[out].y2))
     edge = max([clamp.x2] + [row.x2 for row in tails])
@@ -379,11 +482,13 @@ def follower(sketch, x, y, gate, out, drain):
     drop(sketch, sketch.rect("met2", Box(strap.x1, strap.y1, right[0].x2, strap.y2)), right[0])
 
     # follower rows, with the body on the source through a p-tap ring in the hole
-    well = Box(x, strips[-1].y2 + 0.9, x + well_width, strips[-1].y2 + 0.9 + 2 * FINGER_W + 6.66)
+    # gates contacted at both ends, which halves their poly resistance in the signal path
+    well = Box(x, strips[-1].y2 + 0.9, x + well_width, strips[-1].y2 + 0.9 + 2 * FINGER_W + 6.66 + 2 * BAR_ROOM)
     hole, ring = isolated_well(sketch, well)
     body = tap_ring(sketch, hole.grown(-0.3))
-    rows = [finger_row(sketch, hole.x1 + 1.2, hole.y1 + 1.2 + k * ROW_PITCH,
-                       *chain((FOLLOWER_FINGERS // 2, gate, out, drain))) for k in range(2)]
+    rows = [finger_row(sketch, hole.x1 + 1.2, hole.y1 + 1.2 + BAR_ROOM + k * (ROW_PITCH + BAR_ROOM),
+                       *chain((FOLLOWER_FINGERS // 2, gate, out, drain)), bars=("top", "bottom"),
+                       branch=("follower", 0.5)) for k in range(2)]
     for row in rows:
         reach = sketch.rect("met2", Box(body[2].x1, row.straps[out].y1, body[3].x2, row.straps[out].y2))
         drop(sketch, reach, body[2])
@@ -392,7 +497,7 @@ def follower(sketch, x, y, gate, out, drain):
     # drain switch, its n-well joined to the well's ring
     switch_x = rows[1].x2 - (SWITCH_FINGERS * (SWITCH_L + SD) + SD)
     switch = finger_row(sketch, switch_x, well.y2 + 0.7, *chain((SWITCH_FINGERS, "pd", "vdd", drain)),
-                        l=SWITCH_L, pmos=True)
+                        l=SWITCH_L, pmos=True, branch=("follower", 1))
     sketch.rect("nwell", Box(switch.x1 - 1.2, well.y2, switch.x2 + 0.3, switch.top + 0.2))
     strap = switch.straps["vdd"]
     sketch.rect("met2", Box(switch.x1 - 1.0, strap.y1, switch.x1, strap.y2))
@@ -405,16 +510,31 @@ def follower(sketch, x, y, gate, out, drain):
     sketch.rect("met2", Box(bar.x1, bar.y1, pd_x + 0.3, bar.y2))
     side["pd"] = vertical(sketch, pd_x, clamp.bars[0][1].y1, bar.y2, [Box(pd_x - 0.3, bar.y1, pd_x + 0.3, bar.y2)])
     side["pd_clamp"] = clamp.bars[0][1]
-    side["vbf"] = vertical(sketch, x + 2.5, tails[0].bars[0][1].y1, tails[-1].bars[0][1].y2,
+    side["vbf"] = vertical(sketch, tail_x + tail_width - 0.6, tails[0].bars[0][1].y1, tails[-1].bars[0][1].y2,
                            [row.bars[0][1] for row in tails])
     outs = [row.straps[out] for row in tails + rows] + [clamp.straps[out]]
-    side["out"] = [vertical(sketch, x + dx, tails[0].straps[out].y1, rows[1].straps[out].y2, outs)
-                   for dx in (7.0, 12.0)]
+    side["out"] = [riser(sketch, "follower", 2, x + dx, tails[0].straps[out].y1, rows[1].straps[out].y2, outs, 1.0)
+                   for dx in OUT_TIES]
     drains = [row.straps[drain] for row in rows] + [switch.straps[drain]]
-    for dx in (13.5, 17.0):
-        vertical(sketch, x + dx, rows[0].straps[drain].y1, switch.straps[drain].y2, drains)
-    side["gate"] = [(x + dx, rows[0].bars[0][1], rows[1].bars[0][1]) for dx in (4.0, 10.0)]
+    for dx in DRAIN_TIES:
+        riser(sketch, "follower", 2, x + dx, rows[0].straps[drain].y1, switch.straps[drain].y2, drains, 1.0)
+
+    # tail sources and the switch source up to the supply straps on met5
+    blocked = [(x + dx - 0.5, x + dx + 0.5) for dx in OUT_TIES] + [(side["vbf"].x1, side["vbf"].x2)]
+    for row, count in zip(tails, counts):
+        strap = row.straps["vss"]
+        spans = [span for span in free_spans(row.x1, row.x2, blocked) if span[1] - span[0] >= 1.42]
+        for x1, x2 in spans:
+            supply_stack(sketch, strap, x1, x2, strap.y2 - strap.y1, "follower", TAIL_FINGERS / count * len(spans))
+    strap = switch.straps["vdd"]
+    blocked = [(x + dx - 0.5, x + dx + 0.5) for dx in DRAIN_TIES]
+    spans = [span for span in free_spans(switch.x1, switch.x2, blocked) if span[1] - span[0] >= 1.42]
+    assert len(spans) == 1, "the switch source needs one free span between the drain ties"
+    side["vdd_pads"] = [supply_stack(sketch, strap, *spans[0], strap.y2 - strap.y1, "follower", 1,
+                                     upper=(switch.x1, switch.x2))]
+    side["gate"] = [(x + dx, [box for row in rows for _, box in row.bars]) for dx in (4.0, 10.0)]
     side["top"] = switch.top
+    side["tails"] = tails
     side["right"] = max(pd_x + 0.3, edge + 1.4)
     return side
 
@@ -423,14 +543,15 @@ def follower(sketch, x, y, gate, out, drain):
 # and the d1 clamp below m1 at clamp_y
 
 def input_pair(sketch, x, y, clamp_y):
-    m1 = finger_row(sketch, x, y, *chain((M1_FINGERS, "vg1", "rf_in", "d1"), dummies=True), bars=("top", "bottom"))
+    m1 = finger_row(sketch, x, y, *chain((M1_FINGERS, "vg1", "rf_in", "d1"), dummies=True), bars=("top", "bottom"),
+                    branch=("r1", 1))
     m1c = finger_row(sketch, x, y + ROW_PITCH, *chain((M1C_FINGERS, "vcas", "d1", "dp"), dummies=True),
-                     bars=("top", "bottom"))
+                     bars=("top", "bottom"), branch=("r1", 1))
     straps = [m1.straps["d1"], m1c.straps["d1"]]
     width = min(m1.x2, m1c.x2) - x
     d1_x = [x + 2.0 + k * 3.25 for k in range(int((width - 5.2) / 3.25) + 1)]
     for tie_x in d1_x:
-        vertical(sketch, tie_x, straps[0].y1, straps[1].y2, straps)
+        riser(sketch, "r1", len(d1_x), tie_x, straps[0].y1, straps[1].y2, straps, 0.6)
     ties = {}
     for row, net, tie_x in ((m1, "vg1", m1.x2 - 1.25), (m1c, "vcas", m1c.x2 - 2.23)):
         bars = [box for _, box in row.bars]
@@ -442,6 +563,16 @@ def input_pair(sketch, x, y, clamp_y):
     pad = md1.straps["d1"]
     reach = sketch.rect("met2", Box(pad.x1, pad.y1, tie_x + 0.3, pad.y2))
     vertical(sketch, tie_x, reach.y1, straps[0].y2, [reach])
+
+    # m1 sources to a met4 strap over the row, clear of the clamp and vg1 ties
+    strap = m1.straps["rf_in"]
+    blocked = [(tie_x - 0.3, tie_x + 0.3), (ties["vg1"].x1, ties["vg1"].x2)]
+    pads = [sketch.rect("met3", Box(x1, strap.y1, x2, strap.y2)) for x1, x2 in free_spans(m1.x1, m1.x2, blocked)]
+    ties["rf_in"] = sketch.rect("met4", strap)
+    sketch.carry("r1", "met4", strap.y2 - strap.y1)
+    for layer, size, margin in (("via2", 0.085, 0.085), ("via3", 0.09, 0.09)):
+        total = sum(sketch.cuts(layer, pad, 0.2, 0.2, margin).count for pad in pads)
+        sketch.carry("r1", layer, total)
     return m1, m1c, md1, ties
 
 
@@ -452,45 +583,51 @@ def core(sketch):
     plates, spine, between = mim_array(sketch, 0.2, 0.2)
     top = max(p.y2 for p in plates["g2"] + plates["g3"])
 
-    # m3, then two rows of m2 | mc | m2 that share cx, with m1 and m1c beside them; each m2 run is odd so
+    # m3, then rows of m2 | mc | m2 that share cx, with m1 and m1c beside them; each m2 run is odd so
     # that it ends on cx beside mc and on vss at the row end
-    assert M2_FINGERS % 4 == 0 and MC_FINGERS % 4 == 0, "M2 and MC must be multiples of 4"
+    assert M2_FINGERS % (2 * CASCODE_ROWS) == 0 and MC_FINGERS % (2 * CASCODE_ROWS) == 0, \
+        "M2 and MC must fill the rows evenly"
     assert M3_FINGERS % 2 == 0, "M3 must be even"
-    half = M2_FINGERS // 4
+    half = M2_FINGERS // (2 * CASCODE_ROWS)
     m2_runs = (half, half) if half % 2 else (half - 1, half + 1)
-    mc_run = MC_FINGERS // 2
+    mc_run = MC_FINGERS // CASCODE_ROWS
     cascode = chain((m2_runs[0], "g2", "vss", "cx"), (mc_run, "vcas", "cx", "dn"), (m2_runs[1], "g2", "cx", "vss"),
                     dummies=True)
     m1_x = 1.5
     y3 = top + 2.275
     y_a = y3 + 6.2
-    y_b = y_a + ROW_PITCH
+    cascode_pitch = CASCODE_W + 1.9
     m1, m1c, md1, input_ties = input_pair(sketch, m1_x, y_a, y3 + 2.5)
     rows_x = max(m1.x2, m1c.x2) + 1.6
     rows_width = len(cascode[0]) * pitch + SD
     m3_x = snap(rows_x + (1 + m2_runs[0] + mc_run / 2) * pitch - (M3_FINGERS + 2) * pitch / 2)
-    m3 = finger_row(sketch, m3_x, y3, *chain((M3_FINGERS, "g3", "vss", "cx"), dummies=True), bars=("bottom",))
-    row_a = finger_row(sketch, rows_x, y_a, *cascode, bars=("top", "bottom"))
-    row_b = finger_row(sketch, rows_x, y_b, *cascode, bars=("top", "bottom"))
+    m3 = finger_row(sketch, m3_x, y3, *chain((M3_FINGERS, "g3", "vss", "cx"), dummies=True), bars=("bottom",),
+                    branch=("m3", 1))
+    # cx carries each m2 run's current along the row into mc, so it gets the tallest strap
+    rows = [finger_row(sketch, rows_x, y_a + k * cascode_pitch, *cascode, w=CASCODE_W, bars=("top", "bottom"),
+                       heights=CASCODE_STRAPS, branch=("r2", 1 / CASCODE_ROWS)) for k in range(CASCODE_ROWS)]
+    for row in rows:
+        sketch.carry("m2", "met2", row.straps["cx"].y2 - row.straps["cx"].y1, 2 * CASCODE_ROWS)
     mcx = finger_row(sketch, m3.x2 + 0.65, y3 + 2.5, ["pd"], ["cx", "vss"], w=CLAMP_W)
     sketch.rect("met2", Box(m3.x2 - 0.5, mcx.straps["cx"].y1, mcx.straps["cx"].x2, mcx.straps["cx"].y2))
 
-    # substrate taps between the rows; a p-tap keeps 0.235 from the poly contacts of the bars
+    # substrate taps between the rows; a p-tap keeps 0.235 from the poly contacts of the bars. The input
+    # pair has its own strips, which reach the ring on the left, since its rows are taller
     left, right = rows_x - 1.05, rows_x + rows_width + 0.55
     strips = [Box(m3.x1 - 0.9, y3 - 1.4, mcx.x2 + 1.4, y3 - 0.9)]
-    strips += [tap_strip(sketch, Box(-0.7, y, right + 0.5, y + 0.5))
-               for y in (y3 + FINGER_W + 0.9, y_a + FINGER_W + 0.7, y_b + FINGER_W + 0.7)]
+    strips.append(tap_strip(sketch, Box(-0.7, y3 + FINGER_W + 0.9, right + 0.5, y3 + FINGER_W + 1.4)))
+    strips += [tap_strip(sketch, Box(left, row.diff.y2 + 0.7, right + 0.5, row.diff.y2 + 1.2)) for row in rows]
+    inputs = [tap_strip(sketch, Box(-0.7, row.diff.y2 + 0.7, left - 0.65, row.diff.y2 + 1.2)) for row in (m1, m1c)]
     posts = [tap_strip(sketch, Box(x1, low.y2, x1 + 0.5, high.y1))
              for x1, low, high in ((m3.x1 - 0.9, strips[0], strips[1]), (mcx.x2 + 0.9, strips[0], strips[1]),
-                                   (left, strips[1], strips[2]), (left, strips[2], strips[3]),
-                                   (right, strips[1], strips[2]), (right, strips[2], strips[3]),
                                    (md1.x1 - 1.4, strips[0], strips[1]))]
-    for row, post_left, post_right in ((row_a, posts[2], posts[4]), (row_b, posts[3], posts[5])):
+    for row, low, high in zip(rows, strips[1:], strips[2:]):
+        sides_of_row = [tap_strip(sketch, Box(x1, low.y2, x1 + 0.5, high.y1)) for x1 in (left, right)]
         strap = sketch.rect("met2", Box(left, row.straps["vss"].y1, right + 0.5, row.straps["vss"].y2))
-        drop(sketch, strap, post_left)
-        drop(sketch, strap, post_right)
+        for post in sides_of_row:
+            drop(sketch, strap, post)
     strap = md1.straps["vss"]
-    drop(sketch, sketch.rect("met2", Box(posts[6].x1, strap.y1, strap.x2, strap.y2)), posts[6])
+    drop(sketch, sketch.rect("met2", Box(posts[2].x1, strap.y1, strap.x2, strap.y2)), posts[2])
     strap = m3.straps["vss"]
     drop(sketch, sketch.rect("met2", Box(posts[0].x1, strap.y1, m3.x1, strap.y2)), posts[0])
     strap = mcx.straps["vss"]
@@ -499,7 +636,8 @@ def core(sketch):
     # load resistors with a dummy at each end
     order = [0] + interdigitated(R1_UNITS, R2_UNITS) + [0]
     res_pitch = RES_W + 1.0
-    y_r = strips[3].y2 + 1.0
+    channel = max(strip.y2 for strip in strips + inputs) + 0.5
+    y_r = channel + 4.1
     heads = [resistor(sketch, m1_x + k * res_pitch, y_r) for k in range(len(order))]
     resistor_implants(sketch, Box(m1_x, y_r, m1_x + len(order) * res_pitch - 1.0, y_r + 2 * RES_HEAD + RES_L))
     gaps = [m1_x + k * res_pitch - 0.5 for k in range(1, len(order))]
@@ -509,47 +647,69 @@ def core(sketch):
     sides = {"p": follower(sketch, x_p, y3, "dp", "outp", "fdp")}
     sides["n"] = follower(sketch, sides["p"]["right"] + 5.1, y3, "dn", "outn", "fdn")
 
-    # dp and dn on met4 over the lower resistor heads, both as long
-    far = max(x for x, _, _ in sides["n"]["gate"]) + 1.0
-    bus = {"dp": sketch.rect("met4", Box(m1_x, y_r + 0.2, far, y_r + 0.9)),
-           "dn": sketch.rect("met4", Box(m1_x, y_r + 1.2, far, y_r + 1.9))}
+    # dp and dn on met4 in a channel below the resistors, both as long; each unit's lower head
+    # reaches its line on met1
+    far = max(x for x, _ in sides["n"]["gate"]) + 1.0
+    bus = {"dp": sketch.rect("met4", Box(m1_x, channel, far, channel + 1.2)),
+           "dn": sketch.rect("met4", Box(m1_x, channel + 1.6, far, channel + 3.8))}
+    sketch.carry("r1", "met4", 1.2)
+    sketch.carry("r2", "met4", 2.2)
     for unit, (lower, upper) in zip(order, heads):
         if unit:
             line = bus["dp" if unit == 1 else "dn"]
-            sketch.stack(Box(lower.x1 + 0.2, line.y1, lower.x2 - 0.2, line.y2), "met1", "met4")
+            branch, units = ("r1", R1_UNITS) if unit == 1 else ("r2", R2_UNITS)
+            sketch.rect("met1", Box(lower.x1, line.y1, lower.x2, lower.y1 + 0.5))
+            sketch.carry(branch, "met1", RES_W, units)
+            sketch.stack(Box(lower.x1 + 0.35, line.y1, lower.x2 - 0.35, line.y2), "met1", "met4", branch, units)
         else:
             strip = sketch.rect("met2", Box(lower.x1, lower.y1, lower.x2, upper.y2))
             drop(sketch, strip, lower)
             drop(sketch, strip, upper)
     for side, net in (("p", "dp"), ("n", "dn")):
-        for x, low, high in sides[side]["gate"]:
-            riser = vertical(sketch, x, min(low.y1, bus[net].y1), max(high.y2, bus[net].y2), [low, high])
-            up(sketch, overlap(riser, bus[net]))
+        for x, bars in sides[side]["gate"]:
+            gate = vertical(sketch, x, min([b.y1 for b in bars] + [bus[net].y1]),
+                            max([b.y2 for b in bars] + [bus[net].y2]), bars)
+            up(sketch, overlap(gate, bus[net]))
 
-    # vdd across the top
+    # vdd across the top: a bus from met1 to met5 under a wider met5 strap, which the switches
+    # reach from their source pads
     y_v = max(heads[0][1].y2, sides["p"]["top"], sides["n"]["top"]) + 0.6
-    vdd = sketch.stack(Box(0.5, y_v, sides["n"]["right"], y_v + 1.0), "met1", "met2")
-    for _, upper in heads:
+    vdd = sketch.stack(Box(0.5, y_v, sides["n"]["right"], y_v + 2.0), "met1", "met5", "vdd")
+    vdd_strap = sketch.rect("met5", Box(0.5, y_v - 0.6, sides["n"]["right"], y_v + 2.4))
+    sketch.carry("vdd", "met5", vdd_strap.y2 - vdd_strap.y1)
+    for unit, (_, upper) in zip(order, heads):
         sketch.rect("met1", Box(upper.x1, upper.y2 - 0.2, upper.x2, vdd.y1 + 0.2))
+        if unit:
+            sketch.carry("r1" if unit == 1 else "r2", "met1", RES_W, R1_UNITS if unit == 1 else R2_UNITS)
     for side in sides.values():
         sketch.rect("met2", Box(side["vdd"].x1, side["vdd"].y1, side["vdd"].x2, vdd.y2))
+        for pad in side["vdd_pads"]:
+            sketch.rect("met5", Box(pad.x1, pad.y1, pad.x2, vdd_strap.y1 + 0.5))
+            sketch.carry("follower", "met5", pad.x2 - pad.x1, len(side["vdd_pads"]))
 
-    # m1 and m1c: rf_in down to the top plates, dp up to its bus
+    # m1 and m1c: rf_in on met4 down to the top plates, dp up to its bus
     strap = m1.straps["rf_in"]
     sketch.rect("met4", Box(spine.x1, spine.y1, spine.x2, strap.y2))
-    rf_in = sketch.stack(Box(m1.x1, strap.y1, spine.x2, strap.y2), "met2", "met4")
-    for x in gaps[:2]:
-        up(sketch, overlap(vertical(sketch, x, m1c.straps["dp"].y1, bus["dp"].y2, [m1c.straps["dp"]]), bus["dp"]))
+    dp_x = [x for x in gaps if x < m1c.x2 - 0.6]
+    for x in dp_x:
+        span = riser(sketch, "r1", len(dp_x), x, m1c.straps["dp"].y1, bus["dp"].y2, [m1c.straps["dp"]], 1.0)
+        sketch.carry("r1", "via3", up(sketch, overlap(span, bus["dp"])).count, len(dp_x))
+    sketch.carry("r1", "met2", m1c.straps["dp"].y2 - m1c.straps["dp"].y1, 2)
     vg1 = input_ties["vg1"]
 
-    # g2: a strap over the array from the corner plate to ties at both ends of both rows
-    corner = min((p for p in plates["g2"] if p.y2 == top), key=lambda p: p.x1)
-    g2_bars = [box for row in (row_a, row_b) for net, box in row.bars if net == "g2"]
+    # g2: a strap over the array, joined to the upper g2 plates along their edges, to wide ties at
+    # both ends of both rows; the signal crosses it into m2's gates, so its resistance adds noise
+    upper = [p for p in plates["g2"] if p.y2 == top]
+    g2_bars = [box for row in rows for net, box in row.bars if net == "g2"]
     g2_ties = [rows_x + 1.73, rows_x + rows_width - 1.73]
-    g2 = sketch.rect("met3", Box(corner.x1, top + 1.2, g2_ties[1] + 0.3, top + 2.2))
-    sketch.rect("met3", Box(corner.x1, top - 0.5, corner.x1 + 4.0, top + 1.2))
+    g2 = sketch.rect("met3", Box(min(p.x1 for p in upper), top + 1.2, g2_ties[1] + 0.6, top + 2.2))
+    for plate in upper:
+        if plate.x1 < g2.x2 - 1.0:
+            sketch.rect("met3", Box(plate.x1, top - 0.5, min(plate.x2, g2.x2), g2.y1))
+    doubled = sketch.rect("met4", Box(spine.x2 + 0.5, g2.y1, g2.x2, g2.y2))
+    up(sketch, doubled)
     for x in g2_ties:
-        vertical(sketch, x, g2.y1, max(b.y2 for b in g2_bars), g2_bars)
+        vertical(sketch, x, g2.y1, max(b.y2 for b in g2_bars), g2_bars, width=1.2)
 
     # g3: a met2 riser from the plate between two cc3 units to the m3 bar
     g3_bar = m3.bars[0][1]
@@ -561,18 +721,19 @@ def core(sketch):
     dn_x = [x for x in gaps if m3.x1 + 1.0 < x < m3.x2 - 1.0]
     cx_x = [(a + b) / 2 for a, b in zip(dn_x, dn_x[1:])]
     vcas_x, cx_x = cx_x[1::2], cx_x[0::2]
-    dn_straps = [row_a.straps["dn"], row_b.straps["dn"]]
+    dn_straps = [row.straps["dn"] for row in rows]
     for x in dn_x:
-        up(sketch, overlap(vertical(sketch, x, dn_straps[0].y1, bus["dn"].y2, dn_straps), bus["dn"]))
-    cx_straps = [m3.straps["cx"], row_a.straps["cx"], row_b.straps["cx"]]
+        span = riser(sketch, "r2", len(dn_x), x, dn_straps[0].y1 - 0.1, bus["dn"].y2, dn_straps, 1.0)
+        sketch.carry("r2", "via3", up(sketch, overlap(span, bus["dn"])).count, len(dn_x))
+    cx_straps = [m3.straps["cx"]] + [row.straps["cx"] for row in rows]
     for x in cx_x:
-        vertical(sketch, x, cx_straps[0].y1, cx_straps[2].y2, cx_straps)
-    vcas_bars = [box for row in (row_a, row_b) for net, box in row.bars if net == "vcas"]
+        vertical(sketch, x, cx_straps[0].y1, cx_straps[-1].y2, cx_straps)
+    vcas_bars = [box for row in rows for net, box in row.bars if net == "vcas"]
     vcas = [vertical(sketch, x, min(b.y1 for b in vcas_bars), max(b.y2 for b in vcas_bars), vcas_bars) for x in vcas_x]
 
-    # m1c gates to the first mc tie, on met4 along the bottom of the upper rows
-    strap = m1c.straps["d1"]
-    line = sketch.rect("met4", Box(input_ties["vcas"].x1, strap.y1 + 0.2, vcas[0].x2, strap.y1 + 0.8))
+    # m1c gates to the first mc tie, on met4 halfway between the vss pads of the second and third rows
+    middle = (rows[1].straps["vss"].cy + rows[2].straps["vss"].cy) / 2
+    line = sketch.rect("met4", Box(input_ties["vcas"].x1, middle - 0.3, vcas[0].x2, middle + 0.3))
     for tie_box in (input_ties["vcas"], vcas[0]):
         up(sketch, overlap(tie_box, line))
 
@@ -585,19 +746,42 @@ def core(sketch):
     for side in sides.values():
         sketch.stack(side["pd_clamp"].grown(0.1, 0), "met2", "met4")
         up(sketch, overlap(side["pd"], pd))
-    vbf = sketch.rect("met4", Box(sides["p"]["vbf"].x1, y3 + 6.5, sides["n"]["vbf"].x2, y3 + 7.1))
+    vbf = sketch.rect("met4", Box(sides["p"]["vbf"].x1, y3 + ROW_PITCH + 2.55, sides["n"]["vbf"].x2,
+                                  y3 + ROW_PITCH + 3.15))
     for side in sides.values():
         up(sketch, overlap(side["vbf"], vbf))
 
+    # vss: every m2 run, m3 and the tails rise to one met5 plate over the rows; m2's runs carry
+    # equal shares, and the port sits among them, so m2's replica sees m2's source potential
+    runs = [(rows_x + pitch, rows_x + (1 + m2_runs[0]) * pitch + SD),
+            (rows_x + (1 + m2_runs[0] + mc_run) * pitch, rows_x + rows_width - pitch)]
+    blocked = [(x - 0.6, x + 0.6) for x in g2_ties]
+    pads = []
+    for row in rows:
+        for low, high in runs:
+            spans = [span for span in free_spans(low, high, blocked) if span[1] - span[0] >= 1.42]
+            pads += [supply_stack(sketch, row.straps["vss"], x1, x2, 1.42, "r2", 2 * CASCODE_ROWS * len(spans))
+                     for x1, x2 in spans]
+    strap = m3.straps["vss"]
+    supply_stack(sketch, strap, m3.x1 + pitch, m3.x2 - pitch, 1.42, "m3", 1)
+    tails = [row for side in sides.values() for row in side["tails"]]
+    plate = sketch.rect("met5", Box(rows_x - 0.3, min(row.straps["vss"].y1 for row in tails + [m3]),
+                                    sides["n"]["right"], max(box.y2 for box in pads + [row.straps["vss"] for row in tails])))
+    sketch.carry("vss", "met5", plate.y2 - plate.y1)
+    centre = sum(row.straps["vss"].cy for row in rows) / len(rows)
+    vss = Box(rows_x + rows_width / 2 - 0.5, centre - 0.5, rows_x + rows_width / 2 + 0.5, centre + 0.5)
+    resistors = Box(m1_x, vdd_strap.y1, m1_x + len(order) * res_pitch - 1.0, vdd_strap.y2)
+
     # substrate ring; every vss tap must reach it by metal, so a strip runs below the rows from side to side
-    ring = tap_ring(sketch, Box(0, 0, sides["n"]["right"], vdd.y2).grown(1.2))
+    ring = tap_ring(sketch, Box(0, 0, sides["n"]["right"], vdd_strap.y2).grown(1.2))
     tap_strip(sketch, Box(ring[2].x2, strips[0].y1, ring[3].x1, strips[0].y2))
 
     # ports
-    for layer, name, box in (("met4", "rf_in", rf_in), ("met3", "vg1", vg1), ("met3", "g2", g2), ("met2", "g3", g3),
+    for layer, name, box in (("met4", "rf_in", input_ties["rf_in"]), ("met3", "vg1", vg1), ("met3", "g2", g2),
+                             ("met2", "g3", g3),
                              ("met3", "vcas", vcas[0]), ("met4", "vbf", vbf), ("met4", "pd", pd),
                              ("met3", "outp", sides["p"]["out"][0]), ("met3", "outn", sides["n"]["out"][0]),
-                             ("met1", "vdd", vdd), ("met1", "vss", ring[0])):
+                             ("met5", "vdd", resistors), ("met5", "vss", vss)):
         sketch.label(layer, name, box)
 
 
@@ -639,9 +823,13 @@ def unit_cells():
 
     sketch = cells["unit_cascode"] = Sketch("unit_cascode")
     row = finger_row(sketch, 0, 0, *chain((3, "g2", "vss", "cx"), (2, "vcas", "cx", "dn"), (3, "g2", "cx", "vss"),
-                                          dummies=True), bars=("top", "bottom"))
-    tap = tap_strip(sketch, Box(-0.9, 0, -0.4, FINGER_W))
+                                          dummies=True), w=CASCODE_W, bars=("top", "bottom"), heights=CASCODE_STRAPS)
+    tap = tap_strip(sketch, Box(-0.9, 0, -0.4, CASCODE_W))
     tied(sketch, row, "vss", tap)
+
+    # the 0.3 um vss strap runs past the last column, as in the core, to enclose its via1
+    strap = row.straps["vss"]
+    sketch.rect("met2", Box(strap.x2 - 0.5, strap.y1, strap.x2 + 0.5, strap.y2))
     g2 = [strap for net, strap in row.bars if net == "g2"]
     vcas = [strap for net, strap in row.bars if net == "vcas"]
     high = max(b.y2 for b in g2) + 0.8
@@ -706,21 +894,28 @@ def unit_cells():
     return cells
 
 
-def main():
+def main(argv=None):
     parser = argparse.ArgumentParser(description="Draw the kisbal core, or its unit devices alone.")
     parser.add_argument("-o", "--output", default="build/layout/kisbal_core.gds")
     parser.add_argument("--units", metavar="FOLDER", help="write each unit device to FOLDER/NAME.gds instead")
-    args = parser.parse_args()
+    args = parser.parse_args(argv)
     if args.units:
         os.makedirs(args.units, exist_ok=True)
         for name, sketch in unit_cells().items():
             sketch.layout.write(os.path.join(args.units, name + ".gds"))
-        return
+        return 0
     sketch = Sketch("kisbal_core")
     core(sketch)
+    problems = shortfalls(sketch.carried, CURRENTS_MA)
+    if problems:
+        for problem in problems:
+            print(f"kisbal_core: {problem}", file=sys.stderr)
+        print(f"kisbal_core: {len(problems)} dc paths fall short, no GDS written", file=sys.stderr)
+        return 1
     os.makedirs(os.path.dirname(args.output) or ".", exist_ok=True)
     sketch.layout.write(args.output)
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

@@ -117,15 +117,19 @@ def intercept(level):
     return level["pin_dbm"] + (level["p1_db"] - level["p3_db"]) / 2
 
 
-def iip3_figures(low, high):
-    """IIP3 at each level and the slope of IM3 against the fundamental between them."""
+def im3_slope(low, high):
+    """Rise of IM3 per dB of fundamental from the lower level to the higher."""
     rise = high["p1_db"] - low["p1_db"]
     if high["pin_dbm"] - low["pin_dbm"] < MIN_LEVEL_STEP_DB or rise <= 0:
         raise Iip3Error(f"the levels {low['pin_dbm']:.2f} and {high['pin_dbm']:.2f} dBm give fundamentals of "
                         f"{low['p1_db']:.2f} and {high['p1_db']:.2f} dB, not a rise of {MIN_LEVEL_STEP_DB:g} dB "
                         f"or more in input and a rise in output")
+    return (high["p3_db"] - low["p3_db"]) / rise
 
-    slope = (high["p3_db"] - low["p3_db"]) / rise
+
+def iip3_figures(low, high):
+    """IIP3 at each level and the slope of IM3 against the fundamental between them."""
+    slope = im3_slope(low, high)
     if not SLOPE_RANGE[0] <= slope <= SLOPE_RANGE[1]:
         raise Iip3Error(f"IM3 rises {slope:.3f} dB per dB of fundamental between {low['pin_dbm']:.2f} and "
                         f"{high['pin_dbm']:.2f} dBm, outside {SLOPE_RANGE[0]:g} to {SLOPE_RANGE[1]:g}, so the "

@@ -78,6 +78,10 @@ module kisbal_logic;
     real gain_n;
     real pole_p;
     real pole_n;
+    real q_p;
+    real q_n;
+    real lead_p;
+    real lead_n;
     real rest_p;
     real rest_n;
     real fitted_gain;
@@ -90,7 +94,7 @@ module kisbal_logic;
         string      line;
         string      name;
         real        value;
-        bit [5:0]   given = '0;
+        bit [9:0]   given = '0;
 
         file = $fopen(`KISBAL_FIT, "r");
         if (file == 0) begin
@@ -111,12 +115,16 @@ module kisbal_logic;
             else if (name == "gain_n") begin gain_n = value; given[1] = 1'b1; end
             else if (name == "pole_p") begin pole_p = value; given[2] = 1'b1; end
             else if (name == "pole_n") begin pole_n = value; given[3] = 1'b1; end
-            else if (name == "rest_p") begin rest_p = value; given[4] = 1'b1; end
-            else if (name == "rest_n") begin rest_n = value; given[5] = 1'b1; end
+            else if (name == "q_p")    begin q_p = value; given[4] = 1'b1; end
+            else if (name == "q_n")    begin q_n = value; given[5] = 1'b1; end
+            else if (name == "lead_p") begin lead_p = value; given[6] = 1'b1; end
+            else if (name == "lead_n") begin lead_n = value; given[7] = 1'b1; end
+            else if (name == "rest_p") begin rest_p = value; given[8] = 1'b1; end
+            else if (name == "rest_n") begin rest_n = value; given[9] = 1'b1; end
         end
         $fclose(file);
         if (given != '1) begin
-            fail("fit", $sformatf("code %0d lacks a gain, pole or rest level", CODE));
+            fail("fit", $sformatf("code %0d lacks a gain, pole pair, zero or rest level", CODE));
             return;
         end
         fitted_gain = complex_gain(TONE_HZ);
@@ -125,17 +133,32 @@ module kisbal_logic;
                  20.0 * $log10(fitted_gain), rest_p, rest_n);
     endtask
 
-    // |gain_p / (1 + j f/pole_p) - gain_n / (1 + j f/pole_n)|
+    // gain (1 + j 2 pi f lead) / (1 - r^2 + j r / q) of one output, with r = f / pole, as real and imaginary parts
+    function automatic real output_real(real gain, real pole, real q, real lead, real frequency);
+        real ratio;
+        ratio = frequency / pole;
+        return gain * ((1.0 - ratio ** 2) + 2.0 * PI * frequency * lead * ratio / q)
+               / ((1.0 - ratio ** 2) ** 2 + (ratio / q) ** 2);
+    endfunction
+
+    function automatic real output_imaginary(real gain, real pole, real q, real lead, real frequency);
+        real ratio;
+        ratio = frequency / pole;
+        return gain * (2.0 * PI * frequency * lead * (1.0 - ratio ** 2) - ratio / q)
+               / ((1.0 - ratio ** 2) ** 2 + (ratio / q) ** 2);
+    endfunction
+
+    // |outp - outn| against RF_IN
     function automatic real complex_gain(real frequency);
-        real ratio_p;
-        real ratio_n;
-        real real_part;
-        real imaginary_part;
-        ratio_p        = frequency / pole_p;
-        ratio_n        = frequency / pole_n;
-        real_part      = gain_p / (1.0 + ratio_p ** 2) - gain_n / (1.0 + ratio_n ** 2);
-        imaginary_part = -gain_p * ratio_p / (1.0 + ratio_p ** 2) + gain_n * ratio_n / (1.0 + ratio_n ** 2);
-        return $sqrt(real_part ** 2 + imaginary_part ** 2);
+        real real_p;
+        real imaginary_p;
+        real real_n;
+        real imaginary_n;
+        real_p      = output_real(gain_p, pole_p, q_p, lead_p, frequency);
+        imaginary_p = output_imaginary(gain_p, pole_p, q_p, lead_p, frequency);
+        real_n      = output_real(gain_n, pole_n, q_n, lead_n, frequency);
+        imaginary_n = output_imaginary(gain_n, pole_n, q_n, lead_n, frequency);
+        return $sqrt((real_p - real_n) ** 2 + (imaginary_p - imaginary_n) ** 2);
     endfunction
 
     // digital outputs against expected levels, each signal reported once per call

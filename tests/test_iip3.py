@@ -191,6 +191,20 @@ def test_slope_inside_the_range_passes(tmp_path, capsys):
     assert values["iip3_high_dbm"] == pytest.approx(12.0, abs=0.01)
 
 
+@pytest.mark.parametrize("high_iip3, slope", [(10.0, 3.0), (15.0, 2.0), (7.0, 3.6)])
+def test_slope_outside_the_range_is_still_measured(high_iip3, slope):
+    low = iip3.level_figures(two_tone(-30, 10.0), FREQ1, FREQ2, START, STOP)
+    high = iip3.level_figures(two_tone(-20, high_iip3), FREQ1, FREQ2, START, STOP)
+    assert iip3.im3_slope(low, high) == pytest.approx(slope, abs=0.002)
+
+
+def test_slope_of_swapped_levels_fails():
+    low = iip3.level_figures(two_tone(-30, 10.0), FREQ1, FREQ2, START, STOP)
+    high = iip3.level_figures(two_tone(-20, 10.0), FREQ1, FREQ2, START, STOP)
+    with pytest.raises(iip3.Iip3Error, match="not a rise of 3 dB"):
+        iip3.im3_slope(high, low)
+
+
 def test_stored_marks_from_command_line(tmp_path):
     shutil.copy(CASES / "twotone.marks", tmp_path / "twotone.marks")
     write_wrdata(tmp_path / "twotone_low.dat", two_tone(-30, 6.5))

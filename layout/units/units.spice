@@ -5,7 +5,7 @@ xm d g vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2
 .ends unit_nfet
 
 .subckt unit_tail d g vss
-xm d g vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2
+xm d g vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.65 nf=2
 .ends unit_tail
 
 .subckt unit_input rf_in dp vg1 vcas pd vss
@@ -15,8 +15,8 @@ xmd1 d1 pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 .ends unit_input
 
 .subckt unit_cascode cx dn g2 vcas vss
-xm2 cx g2 vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=6
-xmc dn vcas cx vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2
+xm2 cx g2 vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=6
+xmc dn vcas cx vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2
 .ends unit_cascode
 
 .subckt unit_clamp d g vss

@@ -1,6 +1,6 @@
 # Drawn core
 
-The core `kisbal_core` (M1 to the followers) is drawn by `kisbal_core.py` with the klayout.db module, from the kit's layers only, because the kit's KLayout PCells need gdsfactory. `make layout` writes `build/layout/kisbal_core.gds`, and `signoff/kisbal_core.toml` checks it with Magic and KLayout DRC, Netgen LVS and a capacitance extraction, then runs the ac bench on the extracted core at every corner. `make layout-plot` renders the GDS to `doc/plots/kisbal_core_layout.png`.
+The core `kisbal_core` (M1 to the followers) is drawn by `kisbal_core.py` with the klayout.db module, from the kit's layers only, because the kit's KLayout PCells need gdsfactory. `make layout` writes `build/layout/kisbal_core.gds`, and `signoff/kisbal_core.toml` checks it with Magic and KLayout DRC, Netgen LVS and a capacitance extraction, then runs the ac bench on the extracted core at every corner. `signoff/kisbal_core_rc.toml` extracts the core with the resistance of its wiring as well and runs the ac and noise benches on it at every corner. `make layout-plot` renders the GDS to `doc/plots/kisbal_core_layout.png`.
 
 ## Floor plan
 
@@ -8,15 +8,16 @@ The core `kisbal_core` (M1 to the followers) is drawn by `kisbal_core.py` with t
 |---|---|
 | bottom | Cc2 and Cc3 as two rows of MIM units (20.785 um square). Cc3 takes the middle of the upper row, so its met3 plate lies under M3; Cc2 surrounds it. The top plates are joined on met4 and rise to M1 at the left edge. |
 | middle left | M1 beside the rf_in label, and its cascode M1C in the row above. Both rows have a dummy finger at each end and gates contacted at both ends. Their d1 straps are joined by met3 ties. The clamp on d1 sits below M1, level with the clamp on cx, and reaches the middle d1 tie through a met2 stub. |
-| middle | M3, then two rows of M2, MC and M2 that share their cx columns, with a dummy finger at each row end. M2 and MC gates are contacted at both ends. The clamp on cx sits at the end of M3. |
+| middle | M3, then four rows of M2, MC and M2 in 2 um fingers that share their cx columns, with a dummy finger at each row end. M2 and MC gates are contacted at both ends. The clamp on cx sits at the end of M3. |
 | top left | R1 and R2, one row of res_high_po units interdigitated about a common centroid, with a dummy at each end tied to vdd at both heads. |
-| right | One column per output: the tail in three rows and its clamp, the follower in an isolated p-well whose p-tap ring is tied to the source, and the drain switch in an n-well joined to the well's ring. |
+| right | One column per output: the tail in three rows and its clamp, the follower in an isolated p-well whose p-tap ring is tied to the source, with its gates contacted at both ends, and the drain switch in an n-well joined to the well's ring. |
+| top | The VDD bus, from met1 to met5, under a 3 um met5 strap. |
 
 A p-tap ring on vss surrounds the core, and a p-tap strip runs below the rows from one side of the ring to the other. Every vss tap must reach the ring through metal, because signoff fails a device whose net is joined only through the substrate.
 
-The load row reads R2 R1 R2 R2 R2 R1 R2 R2 R1 R2 R2 R2 R1 R2 between its dummies. Both resistors have their centroid in the middle of the row, and the mean squared distance from it is the same for both (16.25 unit pitches squared), so a linear gradient and a parabolic one both cancel in the ratio of R1 to R2.
+The load row reads R2 R1 R2 R2 R1 R2 R2 R2 R1 R2 R2 R1 R2 between its dummies. Both resistors have their centroid in the middle of the row, so a linear gradient cancels in the ratio of R1 to R2. The mean squared distance from it is 14.5 unit pitches squared for R1 and 13.8 for R2, so a parabolic gradient leaves a small residue.
 
-The tails at l = 2 um are too wide for two rows under the follower well. Their 26 fingers are split 8, 9 and 9, with the shortest row at the bottom, so the clamp fits beside it.
+The 30 tail fingers (l = 0.65 um) are split 10, 10 and 10 over three rows, with the clamp beside the bottom row.
 
 ## Layers
 
@@ -25,17 +26,34 @@ The tails at l = 2 um are too wide for two rows under the follower well. Their 2
 | li, met1 | source and drain columns, gate bars, taps |
 | met2 | one strap per net along each transistor row, gate bars, vdd |
 | met3 | vertical ties between rows, g2 strap over the MIM array, MIM bottom plates |
-| met4 | dp and dn lines over the lower resistor heads, pd and vbf lines, the vcas link from M1C to the MC ties, MIM top plates |
+| met4 | dp and dn lines in a channel below the resistors, pd and vbf lines, the vcas link from M1C to the MC ties, the rf_in strap over M1, a second layer of the g2 strap, MIM top plates, supply pads |
+| met5 | the VSS plate over the rows and tails, the VDD strap across the top and the strips down to the drain switches |
 
 The pd line starts at the gate of the d1 clamp and runs over M3 to the cx clamp and on to both output columns, so the two clamps below the rows must stay at one height.
 
 The dp and dn lines are drawn equally long and side by side, so that their extracted capacitances scale with the loads: C(dp) R1 and C(dn) R2 must stay within 20% of each other.
 
+## Supply and DC paths
+
+VSS and VDD are straps on met5. Every M2 run, M3 and every tail row rises from its met2 source strap through met3 and met4 pads with via arrays to the VSS plate, and each drain switch rises from its source strap to the VDD strap. The VSS port is labelled on the plate among the M2 runs, so the M2 replica in the bias cell, which returns to the VSS port, sees M2's source potential. The VDD port is labelled on the strap over the resistor row.
+
+The script records the width or the cut count of each DC path as it draws it, with the share of its branch current that the path carries, and refuses to write the GDS when one falls short of its share at 105 C (`tests/test_layout_currents.py`). The limits are those of the kit's technology LEF at 90 C, halved for 105 C (mcon 0.36, via1 0.29, via2 and via3 0.48, via4 2.49 mA a cut; met1 and met2 2.8, met3 and met4 6.8, met5 10.17 mA per um of width). The branch currents are the highest DC currents of the ac bench's operating point at ff_cold and ff_hot, about 10% added.
+
+| Branch | Path | Current (mA) |
+|---|---|---|
+| r1 | VDD, R1, M1C, M1, RF_IN | 2.3 |
+| r2 | VDD, R2, MC, M2 and M3 at the top trim code, VSS | 7.0 |
+| m2 | the cx straps from each M2 run into MC | 6.4 |
+| m3 | M3 to VSS | 0.6 |
+| follower | each output's switch, follower and tail | 2.0 |
+| vdd | the VDD bus and strap | 13.3 |
+| vss | the VSS plate | 11.0 |
+
 ## Ports
 
 | Port | Layer | Label on |
 |---|---|---|
-| rf_in | met4 | the stack on the M1 source strap |
+| rf_in | met4 | the strap over the M1 sources |
 | vg1 | met3 | the tie of the M1 gate bars |
 | g2 | met3 | the strap over the MIM array |
 | g3 | met2 | the riser from the Cc3 plate |
@@ -43,14 +61,14 @@ The dp and dn lines are drawn equally long and side by side, so that their extra
 | vbf | met4 | the line over both tails |
 | pd | met4 | the line over the clamps |
 | outp, outn | met3 | a tie of the follower sources |
-| vdd | met1 | the bus across the top |
-| vss | met1 | the substrate ring |
+| vdd | met5 | the strap across the top, over the resistor row |
+| vss | met5 | the plate over the rows, among the M2 runs |
 
 The internal net d1 has no label.
 
 ## Device counts
 
-The counts at the top of the script follow `circuits/kisbal_core.spice`. M2 and MC must be multiples of 4, so that each row holds an odd M2 run at each end and an even MC run between them. M3 must be even and the followers a multiple of 4. The tail fingers are shared out over `TAIL_ROWS` rows, the bottom row taking the fewest. The MIM unit and the unit counts of Cc2 and Cc3 keep each capacitor's area within 1% of the schematic's.
+The counts at the top of the script follow `circuits/kisbal_core.spice`. M2 and MC must fill the `CASCODE_ROWS` rows evenly, so that each row holds an odd M2 run at each end and an MC run between them. M3 must be even and the followers a multiple of 4. The tail fingers are shared out over `TAIL_ROWS` rows, the bottom row taking the fewest. The MIM unit and the unit counts of Cc2 and Cc3 keep each capacitor's area within 1% of the schematic's.
 
 ## Unit devices
 
@@ -59,16 +77,16 @@ The counts at the top of the script follow `circuits/kisbal_core.spice`. M2 and 
 | Cell | Contents |
 |---|---|
 | unit_nfet | two nfet fingers (w 4, l 0.15) with both gate bars and a dummy at each end |
-| unit_tail | two tail fingers (w 4, l 2) |
+| unit_tail | two tail fingers (w 4, l 0.65) |
 | unit_input | M1 and M1C at full size, as drawn in the core, with their d1 ties and the d1 clamp |
-| unit_cascode | a short M2, MC, M2 row that shares cx |
+| unit_cascode | a short M2, MC, M2 row of 2 um fingers that shares cx |
 | unit_clamp | the single nfet (w 1, l 0.15) of the clamps |
 | unit_pfet | two pfet fingers (w 4, l 0.18) in an n-well |
 | unit_follower | two nfet fingers in an isolated p-well, body on the source |
 | unit_resistor | a res_high_po unit (w 2.85, l 5.6) between two dummies |
 | unit_mim | two MIM units on one plate, matched to one capacitor of equal area |
 
-Every unit passes Magic and KLayout DRC and matches its schematic. Magic extracts the resistor unit as res_high_po_2p85 with l = 5.6 and the tail fingers with l = 2.
+Every unit passes Magic and KLayout DRC and matches its schematic. Magic extracts the resistor unit as res_high_po_2p85 with l = 5.6 and the tail fingers with l = 0.65.
 
 ## Results
 
