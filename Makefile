@@ -51,7 +51,8 @@ typical: seq layout
 		signoff sim signoff/kisbal.toml $$bench --corner tt || exit 1; \
 	done
 
-# the measurement tests take one core beside the sign-off runs
+# the measurement tests take one core beside the sign-off runs; the sign-off runs leave make's job
+# server behind, because the flow bench starts make in the OpenROAD flow, which races under it
 test:
 	$(MAKE) -j2 unit signoff
 
@@ -60,7 +61,7 @@ unit:
 
 signoff: seq layout
 	@for config in $(CONFIGS); do \
-		signoff run $$config || exit 1; \
+		MAKEFLAGS= MFLAGS= signoff run $$config || exit 1; \
 	done
 
 # datasheet curves from the last full sign-off run

@@ -19,12 +19,12 @@ Pins
      - 50 ohm input; needs a DC path to VSS through a board choke (25 nH with a Q of 8 at 1 GHz in every bench)
    * - OUTP, OUTN
      - analog out
-     - 0.42 to 0.95 V common mode when enabled (table below), near VSS in power-down
+     - 0.40 to 0.91 V common mode when enabled (table below), near VSS in power-down
      - in phase and in antiphase with RF_IN; each is specified into 2 kohm in parallel with 200 fF
    * - IREF
      - analog in
-     - near 0.93 V at 27 C when enabled, the source's rail in power-down
-     - 100 uA sunk into the pin from a source with compliance up to VDD
+     - near 0.86 V at 27 C when enabled, VDD in power-down
+     - 100 uA sunk into the pin from a source with compliance up to VDD; the source may stay on or be switched off while EN is low
    * - CLK
      - digital in
      - VSS to VDD
@@ -49,7 +49,7 @@ Pins
 Output levels
 -------------
 
-The outputs sit at the source of the followers, so their common mode follows VDD and the threshold of the followers. The offset is OUTP minus OUTN with no signal, from the operating point of the ac bench in the sign-off run named under results per corner (extracted core, trim code 0). It is the difference between the drops on R2 and R1 (0.429 and 0.389 V at tt in the function bench). Across the 20 mismatch samples at tt in the same run the offset spread from -7.6 to 110.4 mV.
+The outputs sit at the source of the followers, so their common mode follows VDD and the threshold of the followers. The table gives the operating point of the ac bench in the sign-off run named under results per corner (core extracted for capacitance, trim code 0). The offset is OUTP minus OUTN with no signal. It is the difference between the drops on R2 and R1 (0.477 and 0.391 V at tt in the same operating point). Across the 20 mismatch samples at tt in the same run the offset spread from -37.8 to 177.2 mV.
 
 .. list-table::
    :header-rows: 1
@@ -60,32 +60,32 @@ The outputs sit at the source of the followers, so their common mode follows VDD
      - Common mode (V)
      - Offset (mV)
    * - tt
-     - 0.696
-     - 0.659
-     - 0.677
-     - 37.1
+     - 0.686
+     - 0.605
+     - 0.645
+     - 81.0
    * - ss_cold
-     - 0.429
-     - 0.404
-     - 0.416
-     - 24.5
+     - 0.423
+     - 0.375
+     - 0.399
+     - 48.0
    * - ss_hot
-     - 0.473
-     - 0.430
-     - 0.452
-     - 42.5
+     - 0.457
+     - 0.382
+     - 0.419
+     - 75.5
    * - ff_cold
-     - 0.926
-     - 0.897
-     - 0.912
-     - 28.9
+     - 0.917
+     - 0.838
+     - 0.877
+     - 78.7
    * - ff_hot
-     - 0.971
-     - 0.924
-     - 0.948
-     - 47.6
+     - 0.955
+     - 0.858
+     - 0.907
+     - 97.0
 
-In power-down the drain switches open and the follower tails pull both outputs to VSS (below 2 uV in the model bench's wake-up runs at every corner).
+In power-down the drain switches open and the follower tails pull both outputs to VSS (at most 0.5 uV in the wake-up runs of the model bench in the same sign-off run). A PMOS device on PD_B pulls IREF, and with it the tail bias VBF, to VDD, so the tails stay on and the bias nodes stay at a rail also when the reference source is switched off while EN is low.
 
 Power-up and wake-up
 --------------------
@@ -102,7 +102,7 @@ EN must be held low while VDD ramps, because EN low is the only reset of the seq
    * - precharge ends (PRE falls)
      - 7th
    * - READY rises
-     - 19th (593 to 594 ns at 32 MHz in the function bench at every corner)
+     - 19th (593 to 594 ns at 32 MHz in the function bench of the sign-off run at every corner)
    * - back to power-down after EN falls
      - immediate, asynchronous
 
@@ -110,19 +110,19 @@ The settle phase is 12 cycles long because G2 leaves the precharge up to 12 mV f
 
 .. image:: plots/wake_up.png
 
-EN, READY and the drops on R1 and R2 against their settled values at tt, from the function bench on the extracted core (``make wake-up``, run on 2026-12-23 with the flow netlist of the sequencer). The drops overshoot after the precharge and are within 2% of their settled values from 491.5 ns (R1) and 534.8 ns (R2). EN rises at 251.5 ns and READY at 844.8 ns.
+EN, READY and the drops on R1 and R2 against their settled values at tt, from the function bench on the core extracted for capacitance (``make wake-up``, with the flow netlist of the sequencer). The drops overshoot after the precharge and are within 2% of their settled values from 491.5 ns (R1) and 534.8 ns (R2). EN rises at 251.5 ns and READY at 844.8 ns. This record was run on the circuit before the follower tails, M2's fingers and R2 changed and was not run again. In the function bench of the sign-off run the drops at tt settle within 2% from 488.6 ns (R1) and 571.0 ns (R2), with EN rising at 251.5 ns and READY at 844.8 ns.
 
 The register-transfer description of the sequencer resets its registers on the falling edge of EN. If CLK is stopped through the whole supply ramp and starts only when EN rises, a simulation of that description keeps its registers unknown until EN next falls, while the kit's flip-flops of the drawn netlist reset on the level of EN. The logic bench runs the ramp with CLK running, which is also how the function bench powers up.
 
 Trim code
 ---------
 
-The code selects one of eight taps of a resistor ladder that hangs from a replica of the common-source gate voltage and carries a current proportional to absolute temperature. One step is about 17 mV at 27 C. The code is 0 at every corner, because the transistor two-tone test of the whole analog macro gave the highest IIP3 there at all five corners (table below). The benches take the code from one table in benches/board.spice, which allows a code per corner.
+The code selects one of eight taps of a resistor ladder that hangs from a replica of the common-source gate voltage and carries a current proportional to absolute temperature. One step is about 17 mV at 27 C. The code is 0 at every corner, because the transistor two-tone test of the whole analog macro gave the highest IIP3 there at all five corners (table below, run on the circuit before the follower tails, M2's fingers and R2 changed). The sweep has not been run again on the present circuit. The rows iip3 and iip3_low_dcr of the sign-off run show that code 0 meets the IIP3 limit at every corner with the choke of 19.6 ohm at DC and with a choke of 1 ohm. The benches take the code from one table in benches/board.spice, which allows a code per corner.
 
 Linearity
 ---------
 
-IIP3 is judged on the real-number model at each corner's trim code. The model bench fits the model at each corner from the whole analog macro and then drives it with two tones at 1.00 and 1.01 GHz. From the sign-off run named under results per corner (extracted core, code 0):
+IIP3 is judged on the real-number model at each corner's trim code. The model bench fits the model at each corner from the whole analog macro and then drives it with two tones at 1.00 and 1.01 GHz. The table comes from the model bench of the sign-off run named under results per corner (core extracted for capacitance, code 0). The transistor rows are the fit's own two-tone runs at -30 and -35 dBm per tone, and the band-edge rows compare the model with the ac sweep of the fit.
 
 .. list-table::
    :header-rows: 1
@@ -134,25 +134,75 @@ IIP3 is judged on the real-number model at each corner's trim code. The model be
      - ff_cold
      - ff_hot
    * - IIP3, model (dBm)
-     - 5.42
-     - -1.94
-     - -3.50
-     - 6.87
-     - 8.16
-   * - IIP3 of the fit run, transistors (dBm)
-     - 5.42
-     - -1.94
-     - -3.50
-     - 6.86
-     - 8.16
+     - 6.46
+     - 3.27
+     - 0.70
+     - 6.39
+     - 7.94
+   * - IIP3, model, choke of 1 ohm (dBm)
+     - 6.71
+     - 3.00
+     - 0.33
+     - 8.57
+     - 8.88
+   * - IIP3 at -30 dBm, transistors (dBm)
+     - 6.44
+     - 3.25
+     - 0.68
+     - 6.37
+     - 7.93
+   * - IIP3 at -35 dBm, transistors (dBm)
+     - 6.56
+     - 3.40
+     - 0.90
+     - 6.34
+     - 8.03
+   * - IM3 slope from -35 to -30 dBm, transistors
+     - 3.05
+     - 3.06
+     - 3.09
+     - 2.99
+     - 3.04
+   * - IM3 slope from -40 to -30 dBm, model
+     - 3.00
+     - 3.00
+     - 3.00
+     - 3.00
+     - 3.00
+   * - Gain at 1 GHz, transistors (dB)
+     - 18.68
+     - 19.96
+     - 18.69
+     - 18.70
+     - 17.04
    * - Gain at 1 GHz, model against transistors (dB)
-     - 0.001
-     - 0.005
-     - 0.021
-     - 0.003
-     - 0.000
+     - 0.010
+     - 0.015
+     - 0.029
+     - 0.007
+     - 0.007
+   * - Gain at 0.4 GHz, model against ac sweep (dB)
+     - 0.040
+     - 0.043
+     - 0.054
+     - 0.038
+     - 0.040
+   * - Gain at 2.4 GHz, model against ac sweep (dB)
+     - 0.050
+     - 0.038
+     - 0.026
+     - 0.062
+     - 0.056
+   * - Fitted response against ac sweep, worst over the band (dB)
+     - 0.049
+     - 0.042
+     - 0.052
+     - 0.060
+     - 0.054
 
-IIP3 against trim code, on the schematic core. The model column is ``make model-codes`` (one fit for every corner and code). The two-tone column is ``make twotone``, the longer transistor test (two levels of -30 and -25 dBm, 300 ns of settling, 2 ps steps, tones at 1.00 and 1.02 GHz), run at every code at tt and at the even codes elsewhere. The slope of IM3 against the fundamental was 2.96 to 3.19 in every two-tone run. Figures in dBm.
+With a choke of 1 ohm at DC the model bench runs the -30 dBm level alone, so that run has no slope. The slope of IM3 against the fundamental rises above -30 dBm at the slow corners, because a fifth-order term sets in. In transistor two-tone runs at ss_hot on the schematic core, outside CI, it read 3.13 from -35 to -30 dBm, 3.46 from -30 to -25 dBm and 3.81 from -25 to -20 dBm.
+
+IIP3 against trim code, on the schematic core, was run on the circuit before the follower tails, M2's fingers and R2 changed and was not run again. The model column is ``make model-codes`` (one fit for every corner and code, with the model of one pole per output). The two-tone column is ``make twotone``, the longer transistor test (two levels of -30 and -25 dBm, 300 ns of settling, 2 ps steps, tones at 1.00 and 1.02 GHz), run at every code at tt and at the even codes elsewhere. The slope of IM3 against the fundamental was 2.96 to 3.19 in every two-tone run. Figures in dBm.
 
 .. list-table::
    :header-rows: 1
@@ -223,7 +273,9 @@ IIP3 against trim code, on the schematic core. The model column is ``make model-
 
 .. image:: plots/iip3_codes.png
 
-IIP3 falls steadily as the code rises at every corner, so the peak lies at code 0, the bottom of the trim range (at ff_cold the curve flattens above code 5). The static gm3 of the common-source pair (``make gm3``) places its null at codes 3 (tt, ff_cold) and 5 (ss_cold, ss_hot), three to five codes above the peak, and predicts an IIP3 of 20.5 to 23.8 dBm there, 14 to 26 dB above the whole circuit. At ff_hot the summed gm3 crosses zero only at code 7, above the intended range of 1 to 6 (listed on the pending list). The static null is not the peak because most of the IM3 of the whole circuit comes from second-order interaction: the difference tone and the products near 2 GHz on RF_IN reach the gates of M2 and M3 through Cc2 and Cc3 and mix in the pair, while the third-order term that M3 cancels is a small part. A higher code adds the gate drive of M3, which raises the gain by up to 0.45 dB and the second-order products with it. The model columns lie 0.2 dB below the two-tone columns at every code, because the fit run is shorter (100 ns of settling against 300 ns, and 4 ps steps against 2 ps). On the extracted core at tt the shorter settling alone took 0.11 dB off. On the extracted core IIP3 is about 1 dB lower than on the schematic (5.42 against 6.46 dBm at tt in the model, 5.55 against 6.69 dBm in the two-tone test).
+On that circuit IIP3 fell steadily as the code rose at every corner, so the peak lay at code 0, the bottom of the trim range (at ff_cold the curve flattened above code 5). The static gm3 of the common-source pair (``make gm3``, same circuit, not run again) placed its null at codes 3 (tt, ff_cold) and 5 (ss_cold, ss_hot), three to five codes above the peak, and predicted an IIP3 of 20.5 to 23.8 dBm there, 14 to 26 dB above the whole circuit. At ff_hot the summed gm3 crossed zero only at code 7, above the intended range of 1 to 6 (listed on the pending list). The static null is not the peak because most of the IM3 of the whole circuit comes from second-order interaction. The difference tone and the products near 2 GHz on RF_IN reach the gates of M2 and M3 through Cc2 and Cc3 and mix in the pair, while the third-order term that M3 cancels is a small part. A higher code adds the gate drive of M3, which raised the gain by up to 0.45 dB and the second-order products with it. The model columns lay 0.2 dB below the two-tone columns at every code, because the fit run is shorter (100 ns of settling against 300 ns, and 4 ps steps against 2 ps). On the extracted core of that circuit IIP3 was about 1 dB lower than on the schematic.
+
+The sweep with a choke of 1 ohm at DC (``make model-codes MODEL_CODES_DCR=1``) was run on the present circuit for tt at code 0 only, where the model gave 9.09 dBm on the schematic core. The sweep over the other codes and corners was not run.
 
 Real-number model
 -----------------
@@ -231,19 +283,22 @@ Real-number model
 rtl/kisbal_model.sv has the pins of kisbal, with RF_IN, OUTP and OUTN as real voltages. It instantiates the sequencer (rtl/kisbal_seq.sv), so its wake-up is exact in cycles. In steps of 2 ps it computes, for the input x on RF_IN plus its noise:
 
 * the bias envelope, e' = (1 - e)/tau after PD falls, and e = 0 while PD is high,
-* each output's linear part through its own first-order pole, y' = 2 pi f_p (x - y),
-* OUTP = rest_p + e (active_p - rest_p + gain_p y_p + a3 x^3 / 2), and OUTN likewise with gain_n and -a3 x^3 / 2, so that OUTP - OUTN = a1 x + a3 x^3 at low frequency with a1 = gain_p - gain_n,
+* each output's linear part through a pole pair of its own, y'' = w^2 (x - y) - (w/q) y' with w = 2 pi pole_p and q = q_p for OUTP (pole_n and q_n for OUTN), solved exactly over each step,
+* a zero on each output, z = y + lead y', where a negative lead (lead_p, lead_n) is a zero in the right half-plane,
+* OUTP = rest_p + e (active_p - rest_p + gain_p z_p + a3 x^3 / 2), and OUTN likewise with gain_n and -a3 x^3 / 2, so that OUTP - OUTN = a1 x + a3 x^3 at low frequency with a1 = gain_p - gain_n,
 * white noise at RF_IN with the input-referred density from .noise, from a seeded generator.
 
-While PD is high, or VDD or IREF is absent, the outputs sit at their power-down levels. The parameters of each trim code come from a fit file of ``code name value`` lines, which the model bench writes in its run folder at each corner. The model refuses a code without a complete fit.
+While PD is high, or VDD or IREF is absent, the outputs sit at their power-down levels. The parameters of each trim code come from a fit file of ``code name value`` lines, which the model bench writes in its run folder at each corner. The model refuses a code without all fifteen parameters, and stops on a pole pair with a natural frequency or q that is not positive.
 
-The fit uses three short runs of the analog cells on transistors at the corner and code:
+The fit uses these short runs of the analog cells on transistors at the corner and code:
 
-* an operating point, an ac point and a .noise point at 1 GHz: the two complex gains from RF_IN give gain and pole of each output (the phase lag at 1 GHz sets the pole), the noise of the source referred to RF_IN gives the density, and the operating point gives the active output levels,
-* a 750 ns transient from power-down with PD falling and a 125 ns precharge, as the sequencer drives them: the rest levels, and tau chosen so that the envelope comes within 2% of its final value when the drop on R1 does,
-* a two-tone transient at -30 dBm per tone (1.00 and 1.02 GHz, 100 ns of settling, one 50 ns window, 4 ps steps): a3 from the worse IM3 sideband and the tone amplitude on RF_IN, with the sign of compression.
+* an operating point, an ac sweep from 0.4 to 2.4 GHz in 100 MHz steps and a .noise point at 1 GHz. The gain, pole pair and zero of each output are fitted by least squares to its complex gain from RF_IN over the sweep, weighted toward the relative error of the gain. The noise of the source referred to RF_IN gives the density, and the operating point gives the active output levels.
+* a 750 ns transient from power-down with PD falling and a 125 ns precharge, as the sequencer drives them, which gives the rest levels, and tau chosen so that the envelope comes within 2% of its final value when the drop on R1 does.
+* two two-tone transients side by side, at -30 dBm per tone (fit) and at -35 dBm per tone (check), each with tones at 1.00 and 1.02 GHz, 100 ns of settling, one 50 ns window and 4 ps steps. a3 comes from the worse IM3 sideband of the fit level and the tone amplitude on RF_IN, with the sign of compression. The slope of IM3 against the fundamental from -35 to -30 dBm must lie between 2.7 and 3.3 (row fit_im3_slope). The check level lies inside the span of the model's own two-tone runs (-40 and -30 dBm), so the cubic law is checked where the model is used. The runs with a choke of 1 ohm at DC, whose rows need IIP3 alone, run the fit level only.
 
-The fitted parameters at code 0 in the sign-off run:
+The model's two-tone test drives RF_IN with the source voltage scaled by the input gain of the ac sweep at 1 GHz, at -40 and -30 dBm per tone, and reads IIP3 at the lower level and the fundamental gain. Two more runs at -40 dBm put one tone on each band edge (0.40 and 0.41 GHz, 2.39 and 2.40 GHz), and the model's gain at the edge is compared with the differential gain of the ac sweep (rows model_gain_agreement_low and model_gain_agreement_high). The noise is off in these runs, because over one 100 ns window the noise in a DFT bin, estimated from the fitted density, is larger than the IM3 products at both levels.
+
+The fitted parameters at code 0 in the sign-off run named under results per corner (core extracted for capacitance):
 
 .. list-table::
    :header-rows: 1
@@ -255,72 +310,103 @@ The fitted parameters at code 0 in the sign-off run:
      - ff_cold
      - ff_hot
    * - gain_p (V/V)
-     - 4.79
-     - 5.97
-     - 5.40
-     - 4.54
-     - 3.75
+     - 4.33
+     - 5.15
+     - 4.46
+     - 4.32
+     - 3.49
    * - gain_n (V/V)
-     - -4.48
-     - -5.49
-     - -4.97
-     - -4.07
-     - -3.41
+     - -4.34
+     - -4.90
+     - -4.30
+     - -4.31
+     - -3.68
    * - pole_p (GHz)
-     - 2.21
-     - 1.88
-     - 1.44
-     - 3.11
-     - 2.43
+     - 2.79
+     - 2.49
+     - 2.30
+     - 3.20
+     - 2.90
+   * - q_p
+     - 0.749
+     - 0.762
+     - 0.757
+     - 0.735
+     - 0.736
+   * - lead_p (ps)
+     - 10.79
+     - 11.60
+     - 9.10
+     - 18.91
+     - 14.31
    * - pole_n (GHz)
-     - 2.18
-     - 1.89
-     - 1.44
-     - 3.02
-     - 2.38
+     - 3.50
+     - 3.06
+     - 2.71
+     - 4.49
+     - 3.77
+   * - q_n
+     - 0.634
+     - 0.644
+     - 0.638
+     - 0.636
+     - 0.632
+   * - lead_n (ps)
+     - -2.50
+     - -1.31
+     - -2.95
+     - -1.06
+     - -1.58
    * - a3 (1/V2)
-     - -41.6
-     - -295.1
-     - -286.8
-     - -34.7
-     - -15.8
+     - -33.8
+     - -88.0
+     - -112.1
+     - -41.5
+     - -18.2
    * - noise at RF_IN (nV/sqrt(Hz))
-     - 0.481
-     - 0.397
-     - 0.591
-     - 0.385
-     - 0.597
+     - 0.497
+     - 0.417
+     - 0.619
+     - 0.395
+     - 0.605
    * - active_p (V)
-     - 0.696
-     - 0.429
-     - 0.473
-     - 0.926
-     - 0.971
+     - 0.686
+     - 0.423
+     - 0.457
+     - 0.917
+     - 0.955
    * - active_n (V)
-     - 0.659
-     - 0.404
-     - 0.430
-     - 0.897
-     - 0.924
-   * - rest_p, rest_n (uV)
-     - 0.002
-     - 0.001
-     - 0.079
-     - 0.001
-     - 1.511
+     - 0.605
+     - 0.375
+     - 0.382
+     - 0.838
+     - 0.858
+   * - rest_p, rest_n (nV)
+     - 0.813
+     - 0.365
+     - 26.5
+     - 0.319
+     - 499
    * - tau (ns)
-     - 37.7
-     - 40.1
-     - 42.4
-     - 36.1
-     - 37.0
+     - 36.9
+     - 39.8
+     - 39.9
+     - 35.9
+     - 36.2
 
-The model's two-tone test drives RF_IN with the source voltage scaled by the input gain of the ac point, at -40 and -30 dBm per tone, and reads IIP3 at the lower level and the fundamental gain. The noise is off in that test, because over one 100 ns window the noise in a DFT bin, estimated from the fitted density, is larger than the IM3 products at both levels. A model bench run took 2.6 to 4.0 minutes of one core per corner on the extracted core in the runs made here, depending on the load of the machine, almost all of it in the two-tone transient. model/kisbal_fit_tt.txt is the fit at tt, written by ``make model-fit`` and read by the logic bench. It matched the fit of the sign-off run exactly.
+A model bench run took 17.6 to 18.3 minutes per corner in the sign-off run, most of it in the transistor two-tone transients. model/kisbal_fit_tt.txt is the fit at tt, written by ``make model-fit`` and read by the logic bench. It matched the fit at tt of the sign-off run exactly. The bench allows 20 minutes a run, so the margin is small on a machine as loaded as in that run.
+
+The model leaves out the following, and results that depend on them must come from the transistor benches:
+
+* Its output is a cubic of the RF_IN voltage, with a3 fitted from the two-tone test at -30 dBm per tone and checked to rise 3 dB per dB down to -35 dBm. It gives no second-order products (difference tone, second harmonics, IM2) and no fifth-order term. At the slow corners the IM3 of the transistors rises faster than cubic above -30 dBm, so above that level the model overstates the intercept and understates compression.
+* The cubic has no memory and is fitted at 1 GHz only, so its IM3 does not change with tone spacing or frequency.
+* The input noise is white at its density at 1 GHz, although the noise figure of the transistors rises toward the band edges (figures, below).
+* The input match is carried only as the input gain.
 
 Noise
 -----
 
-Noise figures of every corner are in the results below. The largest contributors at the worst corner (ff_hot, code 0), from the per-device output of .noise on the schematic core at 1 GHz (``make noise-breakdown``), as shares of the output noise of the devices:
+Noise figures of every corner, with the core extracted for capacitance and with wire resistance, are in the results below. The largest contributors at the worst corner (ff_hot, code 0), from the per-device output of .noise on the schematic core at 1 GHz (``make noise-breakdown``), as shares of the output noise of the devices, were run on the circuit before the follower tails, M2's fingers and R2 changed and were not run again:
 
 .. list-table::
    :header-rows: 1
@@ -344,7 +430,9 @@ Noise figures of every corner are in the results below. The largest contributors
    * - MC, M3, M1 and M1C, output loads, others
      - 2.6%
 
-The noise of M2 is not cancelled at the differential output and scales as its excess noise factor over gm2 Rs. No simulation carries gate resistance (the kit's nfet has rgatemod = 0 and the extraction is of capacitance only). Every finger row of the drawn core has a gate bar at both ends, and ``make noise-gate`` runs the schematic noise deck again with a series resistor at each gate, twice the distributed poly resistance of such fingers (M1 and M1C 7.5 ohm, M2 and MC 2 ohm, M3 3.5 ohm, each follower 2.5 ohm). The resistors added 0.09 to 0.11 dB:
+The noise of M2 is not cancelled at the differential output and scales as its excess noise factor over gm2 Rs. The kit's nfet has rgatemod = 0, so the schematic and the core extracted for capacitance carry no gate resistance. The core extracted with wire resistance carries the poly of the gate fingers and bars, and its noise figures in the results below include it. Every finger row of the drawn core has a gate bar at both ends, the followers included, and M2 and MC are drawn in 2 um fingers to keep the gate resistance of M2 low.
+
+Before the core was extracted with wire resistance, ``make noise-gate`` ran the schematic noise deck again with a series resistor at each gate, twice the distributed poly resistance of fingers contacted at both ends (M1 and M1C 7.5 ohm, M2 and MC in 4 um fingers 2 ohm, M3 3.5 ohm, each follower 2.5 ohm). The resistors added 0.09 to 0.11 dB. This record was run on the circuit before the follower tails, M2's fingers and R2 changed, with the trim codes of the table before the two-tone sweep (4 at tt, 6, 5 and 3 at ss_cold, ss_hot and ff_cold, 0 at ff_hot) and the wire-load estimates, and was not run again:
 
 .. list-table::
    :header-rows: 1
@@ -371,12 +459,10 @@ The noise of M2 is not cancelled at the differential output and scales as its ex
      - 5.21
      - 5.30
 
-These runs used the trim codes of the table before the two-tone sweep (4 at tt, 6, 5 and 3 at ss_cold, ss_hot and ff_cold, 0 at ff_hot) and the wire-load estimates, not the extracted core.
-
 Crossings
 ---------
 
-The shortest bench of each block was run once at the crossings of the specification's ranges, outside CI, with ``make crossings`` (signoff/records/kisbal_records.toml, extracted core, trim codes of the table before the two-tone sweep, which select by supply and temperature). Every figure meets the limit that the specification sets at the corners, and no case needed its own row. Power is a limit at tt only.
+The shortest bench of each block was run once at the crossings of the specification's ranges, outside CI, with ``make crossings`` (signoff/records/kisbal_records.toml, extracted core, trim codes of the table before the two-tone sweep, which select by supply and temperature). This record was run on the circuit before the follower tails, M2's fingers, R2 and the supply straps of the drawn core changed, and was not run again. On that circuit every figure met the limit that the specification sets at the corners, and no case needed its own row. Power is a limit at tt only.
 
 .. list-table::
    :header-rows: 1
@@ -541,7 +627,7 @@ The shortest bench of each block was run once at the crossings of the specificat
 Sequencer
 ---------
 
-The sequencer is taken through the stock OpenROAD flow on sky130hd (scripts/flow.sh) with a 31.25 ns clock, a derate of 0.95 early and 1.05 late, and the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners. The clock tree is built from clkbuf_1 without insertion delay, because the first stock tree drew 13.29 uA in power-down (design failures). The flow's final netlist (6_final.cdl, 58 cell instances of which 13 are taps, 491.7 um2 of cells in a 40 um die) is the sequencer of every transistor bench, so the logic on transistors is the logic that is drawn. From the flow bench of the sign-off run:
+The sequencer is taken through the stock OpenROAD flow on sky130hd (scripts/flow.sh) with a 31.25 ns clock, a derate of 0.95 early and 1.05 late, and the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners. The clock tree is built from clkbuf_1 without insertion delay, because the first stock tree drew 13.29 uA in power-down (design failures). The flow's final netlist (6_final.cdl, 58 cell instances of which 13 are taps, 491.7 um2 of cells in a 40 um die) is the sequencer of every transistor bench, so the logic on transistors is the logic that is drawn. The figures below come from the flow that the .ci/run named under results per corner made at its start to build that netlist. The flow bench of the sign-off run itself, which repeats the flow in its own folder, stopped when make found no rule for 2_1_floorplan.sdc, so the five flow rows (violations and the four slacks) gave no value and fail in that run. The netlist the benches used comes from the flow whose figures are given here.
 
 .. list-table::
    :header-rows: 1
@@ -559,12 +645,14 @@ The sequencer is taken through the stock OpenROAD flow on sky130hd (scripts/flow
    * - hold slack, fast corner
      - 0.209 ns
 
-The logic bench (tb/kisbal_logic.sv) runs the register-transfer description with the real-number model fitted at tt in Icarus. It checks every output 1 ns after every CLK edge against the counts above, watches READY for any rise before its count, drops EN in synchronisation, precharge, settling and after READY, applies EN glitches shorter than a cycle, stops CLK after READY, ramps VDD with EN low and every register unknown, compares the outputs with their fitted rest levels at every model step while PD is high, and measures the gain at 1 GHz from READY on against the fit (18.50 dB against 18.53 dB). It read 0 failed checks in the sign-off run, and with the planted fault seq_settle_short (READY one cycle early) it read 10 in the fault check of the same run. The reset test (tb/kisbal_seq_reset_tb.sv) runs the sequencer in Icarus with every register unknown and EN low, with CLK stopped and with CLK running, and counts unknown outputs: 0.
+The logic bench (tb/kisbal_logic.sv) runs the register-transfer description with the real-number model fitted at tt in Icarus. It checks every output 1 ns after every CLK edge against the counts above, watches READY for any rise before its count, drops EN in synchronisation, precharge, settling and after READY, applies EN glitches shorter than a cycle, stops CLK after READY, ramps VDD with EN low and every register unknown, compares the outputs with their fitted rest levels at every model step while PD is high, and measures the gain at 1 GHz from READY on against the fit (18.67 dB against 18.70 dB). It read 0 failed checks in the sign-off run, and with the planted fault seq_settle_short (READY one cycle early) it read 10 in the fault check of the same run. The reset test (tb/kisbal_seq_reset_tb.sv) runs the sequencer in Icarus with every register unknown and EN low, with CLK stopped and with CLK running, and counts unknown outputs: 0.
 
 Drawn core
 ----------
 
-The core (M1 to the followers) is drawn by layout/kisbal_core.py and measures 115.0 by 88.2 um (10,139 um2, kisbal_core.area_um2 of the sign-off run). Bias and trim stay schematic, and the sequencer is placed and routed on its own by its flow. The core passes Magic and KLayout DRC with no error and matches its schematic in Netgen, and every row of the specification is simulated with the core extracted (capacitance only).
+The core (M1 to the followers) is drawn by layout/kisbal_core.py and measures 114.3 by 91.4 um (10,442 um2, the bounding box of the GDS built by the .ci/run named under results per corner). Bias and trim stay schematic, and the sequencer is placed and routed on its own by its flow. M2 and MC are four rows of 2 um fingers that share their cx columns. VDD and VSS run on met5 straps with via stacks to every source strap, and the ports vdd and vss are placed on those straps, with the VSS port among the M2 runs, where M2's bias replica returns. RF_IN is a met4 strap over the sources of M1. The layout script checks each DC path against a table of branch currents at 105 C and writes no GDS when a path falls short.
+
+The core matches its schematic in Netgen in the sign-off run named under results per corner. Magic and KLayout DRC of the core run in signoff/kisbal_core.toml, whose run in the same .ci/run had not finished when this datasheet was filled. The core is extracted in two ways. With capacitance only, it is simulated in every row of the specification. With the resistance of its wiring as well, it runs the ac and noise benches at every corner (gain, S11, noise figure, imbalance and saturation margin, side by side under results per corner).
 
 .. image:: plots/kisbal_core_layout.png
 
@@ -573,7 +661,11 @@ The picture is made from the built GDS by layout/plot.py (``make layout-plot``).
 Results per corner
 ------------------
 
-Every figure below comes from the ``signoff run signoff/kisbal.toml`` that ``.ci/run`` made on a clean clone on 2026-12-23, with the core extracted from its layout (capacitance only), the bias and trim cells as schematics and the sequencer from its flow netlist, at trim code 0. IIP3 and the gain agreement come from the real-number model fitted in that run. Power at tt is 19.9 mW. The mismatch rows (20 samples) gave at most 1.40 dB and 7.6 degrees at tt and 1.55 dB and 10.9 degrees at ss_cold and ss_hot. The power-down current includes the clock tree of the flow netlist, which keeps switching while EN is low.
+Every figure below comes from the ``signoff run`` of signoff/kisbal.toml and signoff/kisbal_core_rc.toml that ``.ci/run`` made on a clean clone on 2026-12-23, at trim code 0, with the bias and trim cells as schematics and the sequencer from its flow netlist. The rows marked capacitance, and every row of the second table, simulate the core extracted from its layout with capacitance only (signoff/kisbal.toml). The rows marked wire resistance simulate the core extracted with the resistance of its wiring as well (signoff/kisbal_core_rc.toml). IIP3 and the gain agreement come from the real-number model fitted in that run, and the IM3 slope from the transistor two-tone runs of its fit. The saturation margin is the least vds - vdsat over M1, M1C, M2, M3, MC, the followers and their tails at the operating point of the ac bench. Power at tt is 20.7 mW. The mismatch rows (20 samples) gave at most 1.85 dB and 3.6 degrees at tt, 2.43 dB and 5.2 degrees at ss_cold, and 1.98 dB and 3.6 degrees at ss_hot, against limits of 2.5 dB and 15 degrees. The power-down current includes the clock tree of the flow netlist, which keeps switching while EN is low. The rows with the reference off wake the macro once and switch the reference source off as EN falls.
+
+The rows marked wire resistance have no value in this datasheet. The sign-off run of signoff/kisbal_core_rc.toml is the last configuration of that .ci/run and had not finished when these tables were filled, so its figures are still to be entered, together with those of signoff/kisbal_core.toml (DRC, LVS and the ac bench of the core alone). The design aims at 0.3 dB of margin under the noise-figure limit of 5.5 dB with wire resistance (at most 5.2 dB). The core extracted with wire resistance read 5.41 dB at ff_hot in a run outside CI on the present circuit, made before this sign-off run, so that aim is not met at ff_hot, although the limit is.
+
+Two rows of the sign-off run failed. The floating-net row with the reference off (standby_floating_nodes_iref_off) read 1 at ff_cold, where the node C2T of the trim cell sat at -0.118 V, more than 0.1 V below VSS. The five flow rows gave no value, because the flow bench stopped when make found no rule for the floorplan's SDC file (sequencer, below). The stretch row for the noise figure at tt read 4.17 dB against 4.0 dB and is missed. The saturation margin at ss_hot (0.115 V against 0.1 V) and the slow-corner mismatch row of the gain imbalance (2.43 dB at ss_cold against 2.5 dB) are met with little room.
 
 .. list-table::
    :header-rows: 1
@@ -584,42 +676,106 @@ Every figure below comes from the ``signoff run signoff/kisbal.toml`` that ``.ci
      - ss_hot
      - ff_cold
      - ff_hot
-   * - Gain, 0.4 to 2.4 GHz (dB)
+   * - Gain, 0.4 to 2.4 GHz (dB), capacitance
      - 17.4
-     - 18.4
-     - 15.5
-     - 17.8
-     - 15.4
-   * - S11 (dB)
-     - -8.17
-     - -8.08
-     - -8.04
-     - -8.22
-     - -8.21
-   * - Noise figure at 1 GHz (dB)
-     - 3.96
-     - 3.23
-     - 4.73
-     - 3.31
-     - 4.89
-   * - Gain imbalance (dB)
-     - 0.74
-     - 0.86
-     - 0.85
-     - 1.11
+     - 18.1
+     - 16.0
+     - 18.1
+     - 15.9
+   * - Gain, 0.4 to 2.4 GHz (dB), wire resistance
+     - no value
+     - no value
+     - no value
+     - no value
+     - no value
+   * - S11 (dB), capacitance
+     - -7.84
+     - -7.78
+     - -7.73
+     - -7.82
+     - -7.83
+   * - S11 (dB), wire resistance
+     - no value
+     - no value
+     - no value
+     - no value
+     - no value
+   * - Noise figure at 1 GHz (dB), capacitance
+     - 4.17
+     - 3.46
+     - 5.04
+     - 3.47
+     - 5.04
+   * - Noise figure at 1 GHz (dB), wire resistance
+     - no value
+     - no value
+     - no value
+     - no value
+     - no value
+   * - Gain imbalance (dB), capacitance
+     - 0.46
      - 0.96
-   * - Phase imbalance (deg)
-     - 6.4
-     - 9.3
-     - 9.1
-     - 4.1
-     - 5.3
+     - 0.93
+     - 0.38
+     - 0.36
+   * - Gain imbalance (dB), wire resistance
+     - no value
+     - no value
+     - no value
+     - no value
+     - no value
+   * - Phase imbalance (deg), capacitance
+     - 3.1
+     - 3.4
+     - 3.1
+     - 3.5
+     - 3.2
+   * - Phase imbalance (deg), wire resistance
+     - no value
+     - no value
+     - no value
+     - no value
+     - no value
+   * - Saturation margin (V), capacitance
+     - 0.275
+     - 0.205
+     - 0.115
+     - 0.277
+     - 0.264
+   * - Saturation margin (V), wire resistance
+     - no value
+     - no value
+     - no value
+     - no value
+     - no value
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - Gain, 0.4 to 2.4 GHz, choke of 1 ohm (dB)
+     - 17.4
+     - 18.1
+     - 16.1
+     - 18.1
+     - 15.9
+   * - S11, choke of 1 ohm (dB)
+     - -7.85
+     - -7.77
+     - -7.79
+     - -7.77
+     - -7.87
    * - Tone gain after READY (dB)
-     - 18.5
-     - 20.1
-     - 18.5
-     - 18.2
-     - 16.4
+     - 18.6
+     - 19.9
+     - 18.6
+     - 18.7
+     - 17.0
    * - Wake-up (ns)
      - 593
      - 594
@@ -627,51 +783,87 @@ Every figure below comes from the ``signoff run signoff/kisbal.toml`` that ``.ci
      - 593
      - 593
    * - READY margin (ns)
-     - 310
-     - 296
-     - 283
-     - 325
-     - 310
-   * - READY margin, 1 ohm choke (ns)
-     - 277
-     - 351
-     - 184
-     - 314
-     - 297
+     - 274
+     - 299
+     - 344
+     - 298
+     - 276
+   * - READY margin, choke of 1 ohm (ns)
+     - 255
+     - 346
+     - 191
+     - 290
+     - 271
    * - Power-down current (uA)
      - 2.45
      - 1.92
-     - 2.00
+     - 1.99
      - 2.80
-     - 3.16
+     - 3.13
+   * - Power-down current, reference off (uA)
+     - 2.45
+     - 1.92
+     - 1.99
+     - 2.80
+     - 3.13
    * - Floating nets in power-down
      - 0
      - 0
      - 0
      - 0
      - 0
+   * - Floating nets in power-down, reference off
+     - 0
+     - 0
+     - 0
+     - 1
+     - 0
    * - IIP3, model (dBm)
-     - 5.42
-     - -1.94
-     - -3.50
-     - 6.87
-     - 8.16
+     - 6.46
+     - 3.27
+     - 0.70
+     - 6.39
+     - 7.94
+   * - IIP3, model, choke of 1 ohm (dBm)
+     - 6.71
+     - 3.00
+     - 0.33
+     - 8.57
+     - 8.88
+   * - IM3 slope of the fit, transistors
+     - 3.05
+     - 3.06
+     - 3.09
+     - 2.99
+     - 3.04
    * - Model against transistors, gain at 1 GHz (dB)
-     - 0.001
-     - 0.005
-     - 0.021
-     - 0.003
-     - 0.000
+     - 0.010
+     - 0.015
+     - 0.029
+     - 0.007
+     - 0.007
+   * - Model against ac sweep, gain at 0.4 GHz (dB)
+     - 0.040
+     - 0.043
+     - 0.054
+     - 0.038
+     - 0.040
+   * - Model against ac sweep, gain at 2.4 GHz (dB)
+     - 0.050
+     - 0.038
+     - 0.026
+     - 0.062
+     - 0.056
 
 Figures
 -------
 
 .. image:: plots/ac_corners.png
 
-Differential gain and S11 at the five corners, from the ac bench of the sign-off run named above (extracted core). The plot is generated by scripts/plot_ac.py (``make plots``). The dashed lines are the limits of the specification and the shaded band is 0.4 to 2.4 GHz.
+Differential gain and S11 at the five corners, from the ac bench of an earlier sign-off run on the extracted core, made before the follower tails, M2's fingers, R2 and the supply straps of the core changed. The plot has not been redrawn from the sign-off run above, because ``make plots`` needs matplotlib, which was not installed where this datasheet was updated. The figures of the present circuit are in the tables under results per corner. The plot is generated by scripts/plot_ac.py. The dashed lines are the limits of the specification and the shaded band is 0.4 to 2.4 GHz.
 
 .. image:: plots/nf_corners.png
 
-Noise figure from 0.4 to 2.4 GHz at the five corners, from the noise_band bench of signoff/records/kisbal_records.toml (``make noise-band``, extracted core, code 0, run on 2026-12-23), plotted by scripts/plot_noise.py. The specification sets the noise figure at 1 GHz only, where the worst corner reads 4.89 dB. Toward the band edges the hot corners pass 5.5 dB: ss_hot reaches 5.79 dB at 0.4 GHz and 6.44 dB at 2.4 GHz, ff_hot 6.06 dB at 0.4 GHz and 6.10 dB at 2.4 GHz. The worst points of tt, ss_cold and ff_cold are 5.03, 4.23 and 4.45 dB.
+Noise figure from 0.4 to 2.4 GHz at the five corners, from the noise_band bench of signoff/records/kisbal_records.toml (``make noise-band``, extracted core, code 0), plotted by scripts/plot_noise.py. This record was run on the circuit before the follower tails, M2's fingers and R2 changed and was not run again. The specification sets the noise figure at 1 GHz only, where the worst corner then read 4.89 dB. Toward the band edges the hot corners passed 5.5 dB: ss_hot reached 5.79 dB at 0.4 GHz and 6.44 dB at 2.4 GHz, ff_hot 6.06 dB at 0.4 GHz and 6.10 dB at 2.4 GHz. The worst points of tt, ss_cold and ff_cold were 5.03, 4.23 and 4.45 dB.
 
 The curve of IIP3 against trim code is shown under linearity and the wake-up waveform under power-up and wake-up.

@@ -171,7 +171,7 @@ The reference diode was first shortened to the tails' 0.65 um on its own. The NM
 Replica nodes floating with the reference off
 ---------------------------------------------
 
-With the reference source switched off after a wake-up, the new standby case found two nets of the bias cell afloat in power-down: the inner nodes of M2's precharge replica (C2P and S2P), which lose their path to VSS once G2 is clamped. Each has its own NMOS clamp on PD, which gave no floating node and 2.45 uA at tt.
+With the reference source switched off after a wake-up, the new standby case found two nets of the bias cell afloat in power-down: the inner nodes of M2's precharge replica (C2P and S2P), which lose their path to VSS once G2 is clamped. Each has its own NMOS clamp on PD, which gave no floating node and 2.45 uA at tt. The first clean run with these clamps found one more at ff_cold, the inner node C2T of the trim cell's replica at -0.118 V, for the same reason; it has its own clamp too, which gave no floating node and 2.80 uA at ff_cold.
 
 Gate resistance of the common-source device
 -------------------------------------------
@@ -182,3 +182,8 @@ Common-source gain with 2 um fingers
 ------------------------------------
 
 The first run with M2 and MC in 2 um fingers kept the M2 replica and the cascode bias in 4 um fingers. The kit models 2 um and 4 um fingers in different bins, so the mirror ratio moved, and the gain imbalance at ss_cold rose to 2.38 dB. The replicas now use the 2 um finger too. At the same current the 2 um fingers still gave the inverting output about 0.85 dB less gain at ss_hot, so R2 has nine units (87 ohm) instead of ten, which brought the gain imbalance back to 0.8 dB at the slow corners.
+
+Flow bench under make's job server
+----------------------------------
+
+The first clean run with the measurement tests beside the sign-off runs (``make -j2 unit signoff``) failed the flow bench with "No rule to make target 2_1_floorplan.sdc". The flow bench starts make in the OpenROAD flow, which inherited the job server and ran its steps out of order. The sign-off runs now start with MAKEFLAGS cleared.

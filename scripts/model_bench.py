@@ -302,10 +302,13 @@ def transistors(folder, header, netlist, settings):
     responses = output_responses(sweep)
 
     run_together([spice(folder, "model_wake", header, netlist, settings)])
-    levels = twotone_levels(folder, header, netlist, settings, levels_to_run(settings))
-
     wake_marks = figures.read_marks(folder / "model_wake.txt", ("wake",))
     wake_data = figures.read_table(folder / "model_wake.dat", "time")
+
+    # a bias that never settles fails here, ahead of the long two-tone runs
+    settling_tau(wake_data.scale, wake_data.real("drop"), ac["drop_final"], wake_marks["wake"])
+    levels = twotone_levels(folder, header, netlist, settings, levels_to_run(settings))
+
     parameters = fit(ac, responses, sweep, wake_data, wake_marks["wake"], levels["fit"])
     return settings["code"], parameters, sweep, levels
 

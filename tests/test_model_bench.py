@@ -528,3 +528,29 @@ def test_main_fails_on_a_bad_choke_resistance(tmp_path, monkeypatch, capsys, tex
     code, out, err = run_main(model_bench.main, [], capsys)
     assert code == 1 and "=" not in out
     assert message in err
+
+
+# order of the runs
+
+def test_bias_that_never_settles_fails_before_the_two_tone_runs(tmp_path, monkeypatch):
+    case = ROOT / "tests" / "cases" / "model" / "tt"
+    started = []
+
+    def run_together(runs):
+        for command, folder, log in runs:
+            name = command[-1].removesuffix(".sp")
+            started.append(name)
+            if name == "model_ac":
+                for suffix in (".dat", ".txt"):
+                    (folder / f"model_ac{suffix}").write_text((case / f"model_ac{suffix}").read_text())
+            elif name == "model_wake":
+                time, drop = wake_drop(300e-9, final=0.388896)
+                rows = [" time drop outp outn"] + [f" {t:.6e} {d:.6e} 0 0" for t, d in zip(time, drop)]
+                (folder / "model_wake.dat").write_text("\n".join(rows) + "\n")
+                (folder / "model_wake.txt").write_text("wake = 5e-08\n")
+
+    monkeypatch.setattr(model_bench, "run_together", run_together)
+    with pytest.raises(model_bench.ModelError, match="not within"):
+        model_bench.transistors(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice",
+                                {"code": None, "dcr": None})
+    assert started == ["model_ac", "model_wake"]
