@@ -161,7 +161,7 @@ The first drawn core met every row with its capacitance extracted, but extracted
 Follower tails out of saturation at the slow corners
 ----------------------------------------------------
 
-At ss_hot both follower tails of 2 um length were out of saturation, since they need about 0.46 V of vdsat while OUTN sits near 0.4 V at 1.62 V, and the followers then set the slow-corner IIP3. The tails are now 0.65 um long with 30 fingers at 15:1 from the reference diode, which keeps at least 0.12 V of margin at ss_hot with the core extracted. Shorter tails alone raised the noise figure, because their noise current grows, so the tail gets four more fingers to raise the follower gm. Wider followers were tried too and raised the gain imbalance.
+At ss_hot both follower tails of 2 um length were out of saturation, since they need about 0.46 V of vdsat while OUTN sits near 0.4 V at 1.62 V, and the followers then set the slow-corner IIP3. The tails are now 0.65 um long with 30 fingers at 15:1 from the reference diode, which keeps 0.115 V of margin at ss_hot with the core extracted for capacitance and 0.121 V with its wire resistance. Shorter tails alone raised the noise figure, because their noise current grows, so the tail gets four more fingers to raise the follower gm. Wider followers were tried too and raised the gain imbalance.
 
 Reference diode resized alone
 -----------------------------

@@ -16,39 +16,49 @@ kisbal is a wideband balun-LNA hard macro for SKY130 at 1.8 V, made for the duty
 
 ## Results
 
-Worst case over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) at trim code 0, from the `signoff run signoff/kisbal.toml` that `.ci/run` made on a clean clone on 2026-12-23 (SIGNOFF OPEN, with one planted fault as a listed miss, below). The same .ci/run took 15 minutes on 8 cores. The core (M1 to the followers) is simulated from its extracted layout (capacitance only), the bias and trim cells from their schematics, and the sequencer from the netlist of its OpenROAD flow. IIP3 is judged on the real-number model, fitted at each corner from the transistors. The drawn core passes `signoff run signoff/kisbal_core.toml` (SIGNOFF PASS: DRC clean in Magic and KLayout, LVS match, gain of the extracted core at least 15.4 dB at every corner) and measures 10,139 um2.
+Worst case over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) at trim code 0, from the `signoff run signoff/kisbal.toml` that `.ci/run` made on a clean clone on 2026-12-23. The core (M1 to the followers) is simulated from its extracted layout, the bias and trim cells from their schematics, and the sequencer from the netlist of its OpenROAD flow. In signoff/kisbal.toml the core is extracted with capacitance only. signoff/kisbal_core_rc.toml extracts it with the resistance of its wiring as well and runs the ac and noise benches; its figures, marked "wire resistance" below, come from `signoff sim signoff/kisbal_core_rc.toml ac noise` at each corner on the same core, outside CI, because the clean run had not reached that configuration when this table was written. IIP3 is judged on the real-number model, fitted at each corner from the transistors. The drawn core passes `signoff run signoff/kisbal_core.toml` (DRC clean in Magic and KLayout, LVS match) and measures 10,442 um2.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| Differential gain, 0.4 to 2.4 GHz | at least 10 dB | 15.4 dB | ff_hot |
-| S11, 0.4 to 2.4 GHz | at most -7 dB | -8.04 dB | ss_hot |
-| Noise figure at 1 GHz | at most 5.5 dB | 4.89 dB | ff_hot |
-| Noise figure at 1 GHz, typical (stretch) | at most 4 dB | 3.96 dB | tt |
-| Gain imbalance | at most 2.5 dB | 1.11 dB | ff_cold |
-| Phase imbalance | at most 15 deg | 9.3 deg | ss_cold |
-| Gain imbalance, 20 mismatch samples at tt | at most 2.5 dB | 1.40 dB | tt |
-| Phase imbalance, 20 mismatch samples at tt | at most 15 deg | 7.6 deg | tt |
-| Gain imbalance, 20 mismatch samples at ss_cold and ss_hot | at most 2.5 dB | 1.55 dB | ss_cold |
-| Phase imbalance, 20 mismatch samples at ss_cold and ss_hot | at most 15 deg | 10.9 deg | ss_cold |
-| Whole circuit, 1 GHz tone after READY, typical | at least 10 dB | 18.5 dB | tt |
-| Whole circuit, 1 GHz tone after READY | at least 10 dB | 16.4 dB | ff_hot |
-| Wake-up, EN to READY | at most 1000 ns | 594 ns | ss_cold |
-| READY after M1 and M2 currents within 2% (every rise of READY from power-up) | at least 0 ns | 283 ns | ss_hot |
-| Power, typical | at most 24 mW | 19.9 mW | tt |
-| Power-down current, clock running | at most 10 uA | 3.16 uA | ff_hot |
-| Power-down nets away from the rails | 0 | 0 | every corner |
-| IIP3 at the datasheet trim code (model) | at least -10 dBm | -3.50 dBm | ss_hot |
-| IIP3, typical (model, stretch) | at least -5 dBm | 5.42 dBm | tt |
-| Model against transistors, gain at 1 GHz | at most 1 dB | 0.021 dB | ss_hot |
+| Differential gain, 0.4 to 2.4 GHz | at least 10 dB | 15.9 dB | ff_hot |
+| Differential gain, wire resistance | at least 10 dB | 14.95 dB | ss_hot |
+| S11, 0.4 to 2.4 GHz | at most -7 dB | -7.73 dB | ss_hot |
+| S11, wire resistance | at most -7 dB | -8.23 dB | ss_hot |
+| Noise figure at 1 GHz | at most 5.5 dB | 5.04 dB | ss_hot, ff_hot |
+| Noise figure at 1 GHz, wire resistance | at most 5.5 dB | 5.41 dB | ff_hot |
+| Noise figure at 1 GHz, typical (stretch) | at most 4 dB | 4.17 dB (missed) | tt |
+| Gain imbalance | at most 2.5 dB | 0.96 dB | ss_cold |
+| Gain imbalance, wire resistance | at most 2.5 dB | 0.81 dB | ss_cold |
+| Phase imbalance | at most 15 deg | 3.5 deg | ff_cold |
+| Phase imbalance, wire resistance | at most 15 deg | 3.8 deg | ff_cold |
+| Gain imbalance, 20 mismatch samples at tt | at most 2.5 dB | 1.85 dB | tt |
+| Phase imbalance, 20 mismatch samples at tt | at most 15 deg | 3.6 deg | tt |
+| Gain imbalance, 20 mismatch samples at ss_cold and ss_hot | at most 2.5 dB | 2.43 dB | ss_cold |
+| Phase imbalance, 20 mismatch samples at ss_cold and ss_hot | at most 15 deg | 5.2 deg | ss_cold |
+| Saturation margin of the core's signal path (vds - vdsat) | at least 0.1 V | 0.115 V | ss_hot |
+| Saturation margin, wire resistance | at least 0.1 V | 0.121 V | ss_hot |
+| Whole circuit, 1 GHz tone after READY | at least 10 dB | 17.0 dB | ff_hot |
+| Wake-up, EN to READY | at most 1000 ns | 594 ns | ss_cold, ss_hot |
+| READY after M1 and M2 currents within 2% (every rise of READY from power-up) | at least 0 ns | 191 ns (choke of 1 ohm) | ss_hot |
+| Power, typical | at most 24 mW | 20.7 mW | tt |
+| Power-down current, clock running | at most 10 uA | 3.13 uA | ff_hot |
+| Power-down nets away from the rails, also with the reference switched off | 0 | 0 (see below) | every corner |
+| IIP3 at the datasheet trim code (model) | at least -10 dBm | 0.70 dBm | ss_hot |
+| IIP3 at the datasheet trim code, own margin (model) | at least 0 dBm | 0.70 dBm | ss_hot |
+| IIP3 with a choke of 1 ohm at DC (model) | at least -10 dBm | 0.33 dBm | ss_hot |
+| IIP3, typical (model, stretch) | at least -5 dBm | 6.46 dBm | tt |
+| Model against transistors, gain at 1 GHz | at most 1 dB | 0.029 dB | ss_hot |
+| Model against the ac bench, gain at 0.4 and 2.4 GHz | at most 1 dB | 0.062 dB | ff_cold |
+| IM3 slope of the fit's transistor levels (-35 and -30 dBm) | 2.7 to 3.3 | 2.99 to 3.09 | |
 | Sequencer, failed checks of the logic bench | 0 | 0 | |
 | Sequencer, unknown outputs after reset | 0 | 0 | |
 | Sequencer flow, routing and DRC violations | 0 | 0 | |
 | Sequencer flow, setup and hold slack, slow corner | at least 0 ns | 27.58 and 0.708 ns | |
 | Sequencer flow, setup and hold slack, fast corner | at least 0 ns | 30.33 and 0.209 ns | |
 
-The project adds its own rows: gain, S11 and READY margin with a choke of 1 ohm at DC (every corner) and power with it at tt, the mismatch rows at the slow corners, and two known-answer checks of the noise-figure and S11 methods. The full table is `build/signoff/kisbal/spec/table.md` after a run.
+The project adds its own rows: gain, S11 and READY margin with a choke of 1 ohm at DC (every corner) and power with it at tt, the mismatch rows at the slow corners, the saturation margin, the model rows (IIP3 margin, IIP3 with the 1 ohm choke, gain at the band edges, IM3 slope), the power-down rows with the reference switched off, the rows of the core with wire resistance, and two known-answer checks of the noise-figure and S11 methods. The full tables are `build/signoff/*/spec/table.md` after a run. That clean run read two failures, both fixed since and not yet confirmed by a whole clean run: the flow bench stopped under make's job server, and one net of the trim cell (C2T) floated at ff_cold with the reference switched off; with a clamp on C2T, `signoff sim` of that case read 0 floating nets. CI time is over its aim of 30 minutes on 8 cores: the spec rows of signoff/kisbal.toml alone took 51 minutes in that run, most of it in the transient benches (function, standby and the two-tone runs of the model bench, 10 to 18 minutes each on a loaded machine) of a core with 200 fingers each in M2 and MC.
 
-Four faults are planted under tests/faults. A missing R1 unit (schematic and layout script) fails the gain imbalance, a resistor unit of R2 drawn on DP fails LVS in signoff/kisbal_core.toml, and READY one cycle early in the sequencer fails the logic bench. The fourth, the VG1 clamp wired to PD_B, turns M1 off, and the model bench then refuses its fit at every corner. The fault check counts a run without a value as no failure, so this fault is a listed miss in `signoff/pending`; no single slip of the bias cell tried here took the model's IIP3 below -10 dBm (design failures). The other open item is the gm3 null at ff_hot, which lies at code 7 in the gm3 record.
+Four faults are planted under tests/faults. A missing R1 unit (schematic and layout script) fails the gain imbalance, a resistor unit of R2 drawn on DP fails LVS in signoff/kisbal_core.toml, and READY one cycle early in the sequencer fails the logic bench. The fourth, the VG1 clamp wired to PD_B, turns M1 off, and the model bench then refuses its fit, because the bias never settles. The fault check counts a run without a value as no failure, so this fault is a listed miss in `signoff/pending`. No single slip of the circuit tried here took the model's IIP3 below -10 dBm while the fit stood; the lowest was -9.5 dBm at ss_cold (design failures). The other open items are the gm3 null at ff_hot, which lies at code 7 in the gm3 record, and the stretch noise figure at tt.
 
 Figures of each corner, the trim code, the output levels, the model and its fit, the sequencer's flow, the crossings, the noise contributors and IIP3 against trim code are in [the datasheet](doc/datasheet.rst).
 
@@ -70,7 +80,7 @@ Longer runs outside CI write their records under `build/records`, `build/twotone
 
 ## Tools
 
-The project needs ngspice 45, Yosys with read_slang, OpenROAD with the OpenROAD flow scripts (`$FLOW_HOME`, platform sky130hd), Icarus Verilog, Magic, Netgen, KLayout with its Python module (`$PYTHON_EXE`), Python 3 with NumPy and pytest, the sky130A kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. The last line of `signoff run` gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed is on `signoff/pending`, which lists what is not met, with the reason. `.ci/run` installs what it can, checks for the rest, builds everything from source and runs `make test`.
+The project needs ngspice 45, Yosys with read_slang, OpenROAD with the OpenROAD flow scripts (`$FLOW_HOME`, platform sky130hd), Icarus Verilog, Magic, Netgen, KLayout with its Python module (`$PYTHON_EXE`), Python 3 with NumPy and pytest, the sky130A kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. The last line of `signoff run` gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed is on `signoff/pending`, which lists what is not met, with the reason. `.ci/run` installs what it can, checks for the rest, builds everything from source and runs `make test`. The Makefile takes `$FLOW_HOME` and `$PDK_ROOT` from the shell, or else /opt/orfs/flow and /opt/pdk.
 
 ## Layout of the repository
 
@@ -84,5 +94,5 @@ The project needs ngspice 45, Yosys with read_slang, OpenROAD with the OpenROAD 
 | benches/ | ngspice decks and board.spice (choke, source, loads, reference, pin drivers) |
 | scripts/ | the flow of the sequencer, the model bench, the Icarus runner of the testbenches and the measurement and plot scripts |
 | tests/ | tests of the scripts, their cases, and the planted faults |
-| signoff/ | the configurations (kisbal of kind models, kisbal_core of kind analog), the locked limits, the pending list, and records/ with the configuration of the runs outside CI |
+| signoff/ | the configurations (kisbal of kind models, kisbal_core and kisbal_core_rc of kind analog), the locked limits, the pending list, and records/ with the configuration of the runs outside CI |
 | doc/ | datasheet, design review, design failures |

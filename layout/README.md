@@ -90,27 +90,34 @@ Every unit passes Magic and KLayout DRC and matches its schematic. Magic extract
 
 ## Results
 
-These figures come from `signoff run signoff/kisbal_core.toml` and `signoff extract signoff/kisbal_core.toml kisbal_core` on the drawn core. DRC is clean in Magic and KLayout, and LVS matches.
+Each cell gives two figures at trim code 0: first the core extracted with capacitance only, from the ac and noise benches of the `signoff run signoff/kisbal.toml` that `.ci/run` made on a clean clone on 2026-12-23, then the core extracted with the resistance of its wiring as well, from `signoff sim signoff/kisbal_core_rc.toml ac noise` at each corner on the same core, run outside CI before the clamp on the trim cell's replica node was added (a device that is off while the macro is enabled). DRC is clean in Magic and KLayout, and LVS matches (`signoff run signoff/kisbal_core.toml`). The supply current is that of the analog macro (core, bias and trim cells) from VDD at the operating point of the ac bench.
 
-| Corner | Gain (dB) | S11 (dB) | Gain imbalance (dB) | Phase imbalance (deg) |
-|---|---|---|---|---|
-| tt | 17.56 | -8.09 | 0.42 | 6.8 |
-| ss_cold | 18.75 | -7.94 | 0.25 | 9.3 |
-| ss_hot | 15.65 | -7.94 | 0.54 | 8.6 |
-| ff_cold | 17.92 | -8.16 | 0.87 | 4.3 |
-| ff_hot | 15.43 | -8.21 | 0.96 | 5.3 |
+| Corner | Gain (dB) | S11 (dB) | NF (dB) | Gain imbalance (dB) | Phase imbalance (deg) | Saturation margin (V) | Supply current (mA) |
+|---|---|---|---|---|---|---|---|
+| tt | 17.35 / 16.42 | -7.84 / -8.36 | 4.17 / 4.48 | 0.46 / 0.32 | 3.1 / 3.5 | 0.275 / 0.271 | 11.52 / 11.16 |
+| ss_cold | 18.07 / 16.89 | -7.78 / -8.35 | 3.46 / 3.76 | 0.96 / 0.81 | 3.4 / 3.3 | 0.205 / 0.212 | 10.29 / 9.96 |
+| ss_hot | 16.03 / 14.95 | -7.73 / -8.23 | 5.04 / 5.38 | 0.93 / 0.78 | 3.1 / 3.6 | 0.115 / 0.121 | 10.74 / 10.46 |
+| ff_cold | 18.07 / 17.15 | -7.82 / -8.40 | 3.47 / 3.75 | 0.38 / 0.17 | 3.5 / 3.8 | 0.277 / 0.273 | 12.49 / 12.01 |
+| ff_hot | 15.91 / 15.00 | -7.83 / -8.28 | 5.04 / 5.41 | 0.36 / 0.56 | 3.2 / 3.6 | 0.264 / 0.260 | 12.77 / 12.38 |
 
-The core covers 10,139 um2 and carries 1,619 fF of extracted wiring capacitance. The extracted capacitance on each net, couplings to other nets included, is:
+The design aims at 0.3 dB of margin under the noise-figure limit of 5.5 dB with wire resistance. It is met at tt and the cold corners and missed at ss_hot (5.38 dB) and ff_hot (5.41 dB), 0.12 and 0.09 dB under the limit. Wire resistance adds 0.28 to 0.37 dB to the noise figure at every corner.
 
-| Net | fF | Net | fF |
-|---|---|---|---|
-| rf_in | 396.8 | g2 | 389.8 |
-| dp | 84.9 | g3 | 156.2 |
-| dn | 194.9 | outp | 162.9 |
-| d1 | 55.3 | outn | 161.5 |
-| cx | 263.4 | | |
+The largest wiring contributors to the output noise at ff_hot with wire resistance, from the per-device output of .noise at 1 GHz on the netlist of that run (`noise v(outp,outn) vsrc lin 1 1e9 1e9 1` with `print all`, run again outside the sign-off), as shares of the output noise power:
 
-Most of rf_in and g2 is the coupling between the MIM plates (247 fF from rf_in to g2), and the largest part of cx is its coupling to dn along the MC runs (93 fF). C(dp) R1 is 16.6 ps against 15.2 ps for C(dn) R2 (R1 = 196 ohm, R2 = 78 ohm), 9% apart.
+| Net | Share (%) |
+|---|---|
+| g2 | 2.61 |
+| rf_in | 1.20 |
+| vss | 1.17 |
+| dp | 0.78 |
+| dn | 0.72 |
+| vbf | 0.69 |
+| outp, outn | 0.37 |
+| all wiring of the core | 7.9 |
+
+Most of it is the poly of the gate fingers (the extraction splits every finger's gate into resistors several hundred ohms long). With M2 and MC in 4 um fingers the wiring gave 10.6% of the output noise at ff_hot, 5.1% of it on G2, and the noise figure with wire resistance read 5.54 dB there. M2 and MC are therefore drawn as four rows of 2 um fingers, which quarters M2's gate resistance (design failures).
+
+The core covers 10,442 um2.
 
 ## Planted faults
 
