@@ -56,9 +56,9 @@ Worst case over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) at trim 
 | Sequencer flow, setup and hold slack, slow corner | at least 0 ns | 27.58 and 0.708 ns | |
 | Sequencer flow, setup and hold slack, fast corner | at least 0 ns | 30.33 and 0.209 ns | |
 
-The project adds its own rows: gain, S11 and READY margin with a choke of 1 ohm at DC (every corner) and power with it at tt, the mismatch rows at the slow corners, the saturation margin, the model rows (IIP3 margin, IIP3 with the 1 ohm choke, gain at the band edges, IM3 slope), the power-down rows with the reference switched off, the rows of the core with wire resistance, and two known-answer checks of the noise-figure and S11 methods. The full tables are `build/signoff/*/spec/table.md` after a run. That clean run read two failures, both fixed since and not yet confirmed by a whole clean run: the flow bench stopped under make's job server, and one net of the trim cell (C2T) floated at ff_cold with the reference switched off; with a clamp on C2T, `signoff sim` of that case read 0 floating nets. CI time is over its aim of 30 minutes on 8 cores: the spec rows of signoff/kisbal.toml alone took 51 minutes in that run, most of it in the transient benches (function, standby and the two-tone runs of the model bench, 10 to 18 minutes each on a loaded machine) of a core with 200 fingers each in M2 and MC.
+The project adds its own rows: gain, S11 and READY margin with a choke of 1 ohm at DC (every corner) and power with it at tt, the mismatch rows at the slow corners, the saturation margin, the model rows (IIP3 margin, IIP3 with the 1 ohm choke, gain at the band edges, IM3 slope), the power-down rows with the reference switched off, the rows of the core with wire resistance, and two known-answer checks of the noise-figure and S11 methods. The full tables are `build/signoff/*/spec/table.md` after a run. The first clean run read two failures, both fixed since: the flow bench stopped under make's job server, and one net of the trim cell (C2T) floated at ff_cold with the reference switched off. A second clean run on the fixed tree met 40 of the 41 items of signoff/kisbal.toml's spec check and failed one: signoff refuses a pending row for the stretch noise figure, which gates nothing, so that row has been removed and the stretch miss stands only in the table above. That run stopped there, so signoff/kisbal_core.toml and signoff/kisbal_core_rc.toml were not run whole in CI; the rows of the core with wire resistance above come from the runs outside CI named above. CI time is over its aim of 30 minutes on 8 cores: the spec rows of signoff/kisbal.toml alone took 51 and 55 minutes in the two clean runs (57 minutes for the whole second run), most of it in the transient benches (function, standby and the two-tone runs of the model bench, 10 to 18 minutes each on a loaded machine) of a core with 200 fingers each in M2 and MC.
 
-Four faults are planted under tests/faults. A missing R1 unit (schematic and layout script) fails the gain imbalance, a resistor unit of R2 drawn on DP fails LVS in signoff/kisbal_core.toml, and READY one cycle early in the sequencer fails the logic bench. The fourth, the VG1 clamp wired to PD_B, turns M1 off, and the model bench then refuses its fit, because the bias never settles. The fault check counts a run without a value as no failure, so this fault is a listed miss in `signoff/pending`. No single slip of the circuit tried here took the model's IIP3 below -10 dBm while the fit stood; the lowest was -9.5 dBm at ss_cold (design failures). The other open items are the gm3 null at ff_hot, which lies at code 7 in the gm3 record, and the stretch noise figure at tt.
+Four faults are planted under tests/faults. A missing R1 unit (schematic and layout script) fails the gain imbalance, a resistor unit of R2 drawn on DP fails LVS in signoff/kisbal_core.toml, and READY one cycle early in the sequencer fails the logic bench. The fourth, the VG1 clamp wired to PD_B, turns M1 off, and the model bench then refuses its fit, because the bias never settles. The fault check counts a run without a value as no failure, so this fault is a listed miss in `signoff/pending`. No single slip of the circuit tried here took the model's IIP3 below -10 dBm while the fit stood; the lowest was -9.5 dBm at ss_cold (design failures). The other open items are the gm3 null at ff_hot, which lies at code 7 in the gm3 record. The stretch noise figure at tt (4.17 dB against 4.0 dB) is missed; a stretch row gates nothing and signoff takes no pending row for it.
 
 Figures of each corner, the trim code, the output levels, the model and its fit, the sequencer's flow, the crossings, the noise contributors and IIP3 against trim code are in [the datasheet](doc/datasheet.rst).
 
