@@ -32,10 +32,16 @@ build/flow/figures.txt: $(FLOW_SOURCES)
 PYTHON_EXE ?= /opt/eda/bin/python3
 .PHONY: layout layout-units layout-plot
 
-layout: build/layout/kisbal_core.gds
+layout: build/layout/kisbal_core.gds build/layout/kisbal_core_merged.spice
 
 build/layout/kisbal_core.gds: layout/kisbal_core.py
 	$(PYTHON_EXE) layout/kisbal_core.py -o $@
+
+# Magic's extraction (capacitance only) with each set of parallel fingers as one instance of the
+# finger, for the transient benches of signoff/kisbal.toml; the core's own configurations keep Magic's
+build/layout/kisbal_core_merged.spice: build/layout/kisbal_core.gds circuits/kisbal_core.spice scripts/merge_fingers.py
+	signoff extract signoff/kisbal_core.toml kisbal_core -j 1 --out build/layout/extract/log --to build/layout/extract
+	$(PYTHON) scripts/merge_fingers.py build/layout/extract/kisbal_core.spice -o $@
 
 # unit devices alone: drc, lvs and extraction, no simulation
 layout-units: layout/kisbal_core.py layout/units/units.spice layout/units/units.toml
@@ -59,10 +65,13 @@ test:
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# every configuration is judged, and the target fails at the end if any failed
 signoff: seq layout
-	@for config in $(CONFIGS); do \
-		MAKEFLAGS= MFLAGS= signoff run $$config || exit 1; \
-	done
+	@failed=""; \
+	for config in $(CONFIGS); do \
+		MAKEFLAGS= MFLAGS= signoff run $$config || failed="$$failed $$config"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "signoff failed:$$failed"; exit 1; fi
 
 # datasheet curves from the last full sign-off run
 plots:
