@@ -217,3 +217,53 @@ The fourth review extracted the drawn core with the resistance of its wiring, re
      - low
      - A PMOS pull-up on IREF in the bias cell, on PD_B, and NMOS clamps on the inner nodes of M2's precharge replica, which the new case found afloat.
      - rows standby_current_iref_off and standby_floating_nodes_iref_off of the standby bench at every corner (the macro wakes once, then the source switches off as EN falls)
+
+Review of the core held with wire resistance
+--------------------------------------------
+
+The fifth review timed a clean CI run, compared the extracted core with its parallel fingers merged against Magic's netlist, read the netlists against the drawn fingers, ran the core extracted with resistance at crossings of process with the other resistor corner, and ran whole-circuit two-tone tests with M3 switched off. The rows below give what has been done for each finding so far; a finding marked open has no fix or run in the project yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - RV17
+     - CI took 77 minutes against its aim of 30. Magic writes one MOS per finger, 746 in the core, and every transient of signoff/kisbal.toml carries them.
+     - high
+     - ``make layout`` extracts the core with capacitance only and writes it again with each set of identical parallel fingers (same nets, w, l, junction areas and perimeters, in either orientation) as one instance of the finger with m = N and mult = N (scripts/merge_fingers.py: 746 fingers as 29 instances). signoff/kisbal.toml simulates that netlist through its ``extracted`` key; signoff/kisbal_core.toml and signoff/kisbal_core_rc.toml keep Magic's own netlist. The layout fault of signoff/kisbal.toml rebuilds with ``make layout``, so its extraction reaches the merged netlist; the LVS fault of signoff/kisbal_core.toml rebuilds the GDS only.
+     - tests/test_merge_fingers.py (known merges in both orientations, fingers with other nets, sizes or areas kept apart, garbled and missing input fail); ``signoff sim`` of the ac, noise, function, standby and model benches at the five corners without samples, once on Magic's netlist and once on the merged one, on 2026-12-23: all 395 figures of the 45 runs (the choke of 1 ohm and the reference switched off included) read alike to the 5 digits printed, but one reference current of 1.2652 against 1.2653 pA in power-down; 258.7 against 67.5 CPU minutes. The faults and the mismatch samples were not run on both netlists. CI time in the README.
+   * - RV18
+     - The schematic cells write multi-finger devices with their whole width, and the kit scales its corner shift of threshold with it, so the schematic core is another circuit than the drawn one at ss and ff, and the trim replica sits up to 1.3 trim steps off the device that it copies.
+     - high
+     - Open.
+     - none yet
+   * - RV19
+     - With wire resistance the noise figure fails at crossings of slow transistors with low resistors (5.99 dB at ss, 1.62 V, 105 C).
+     - high
+     - Open.
+     - none yet
+   * - RV20
+     - On the drawn core M3 still lowers the whole-circuit IIP3 at every corner (RV12).
+     - high
+     - Open, with RV12.
+     - none yet
+   * - RV21
+     - The standby bench lets EN fall before READY in the run that switches the reference off, so power-down after a whole wake-up is never simulated.
+     - medium
+     - Open.
+     - none yet
+   * - RV22
+     - ``make signoff`` stopped at the first failing configuration, so a run that failed signoff/kisbal.toml judged neither core configuration.
+     - medium
+     - Every configuration runs, and the target fails at the end, naming each configuration that failed.
+     - the CI log, which shows the verdict of every configuration
+   * - RV23
+     - The model fault stays a listed miss, while the own row iip3_margin (0 dBm at every corner) is crossed by slips already recorded.
+     - medium
+     - Open.
+     - none yet

@@ -1,6 +1,6 @@
 # Drawn core
 
-The core `kisbal_core` (M1 to the followers) is drawn by `kisbal_core.py` with the klayout.db module, from the kit's layers only, because the kit's KLayout PCells need gdsfactory. `make layout` writes `build/layout/kisbal_core.gds`, and `signoff/kisbal_core.toml` checks it with Magic and KLayout DRC, Netgen LVS and a capacitance extraction, then runs the ac bench on the extracted core at every corner. `signoff/kisbal_core_rc.toml` extracts the core with the resistance of its wiring as well and runs the ac and noise benches on it at every corner. `make layout-plot` renders the GDS to `doc/plots/kisbal_core_layout.png`.
+The core `kisbal_core` (M1 to the followers) is drawn by `kisbal_core.py` with the klayout.db module, from the kit's layers only, because the kit's KLayout PCells need gdsfactory. `make layout` writes `build/layout/kisbal_core.gds` and `build/layout/kisbal_core_merged.spice`, the capacitance extraction with each set of identical parallel fingers written as one instance of the finger (m = N, mult = N, by `scripts/merge_fingers.py`), which `signoff/kisbal.toml` simulates. `signoff/kisbal_core.toml` checks the GDS with Magic and KLayout DRC, Netgen LVS and a capacitance extraction, then runs the ac bench on the extracted core at every corner. `signoff/kisbal_core_rc.toml` extracts the core with the resistance of its wiring as well and runs the ac and noise benches on it at every corner. `make layout-plot` renders the GDS to `doc/plots/kisbal_core_layout.png`.
 
 ## Floor plan
 
