@@ -652,7 +652,7 @@ Drawn core
 
 The core (M1 to the followers) is drawn by layout/kisbal_core.py and measures 114.3 by 91.4 um (10,442 um2, the bounding box of the GDS built by the .ci/run named under results per corner). Bias and trim stay schematic, and the sequencer is placed and routed on its own by its flow. M2 and MC are four rows of 2 um fingers that share their cx columns. VDD and VSS run on met5 straps with via stacks to every source strap, and the ports vdd and vss are placed on those straps, with the VSS port among the M2 runs, where M2's bias replica returns. RF_IN is a met4 strap over the sources of M1. The layout script checks each DC path against a table of branch currents at 105 C and writes no GDS when a path falls short.
 
-The core matches its schematic in Netgen in the sign-off run named under results per corner. Magic and KLayout DRC of the core run in signoff/kisbal_core.toml, whose run in the same .ci/run had not finished when this datasheet was filled. The core is extracted in two ways. With capacitance only, it is simulated in every row of the specification. With the resistance of its wiring as well, it runs the ac and noise benches at every corner (gain, S11, noise figure, imbalance and saturation margin, side by side under results per corner).
+In the .ci/run named under results per corner, signoff/kisbal_core.toml ended SIGNOFF PASS: the core matches its schematic in Netgen, Magic and KLayout DRC are clean, and the ac bench runs at every corner on its capacitance extraction. signoff/kisbal.toml simulates that extraction with each set of parallel fingers written as one instance of the finger (m = N, mult = N), which ``make layout`` writes with scripts/merge_fingers.py. The core is extracted in two ways. With capacitance only, it is simulated in every row of the specification. With the resistance of its wiring as well, it runs the ac and noise benches at every corner (gain, S11, noise figure, imbalance and saturation margin, side by side under results per corner).
 
 .. image:: plots/kisbal_core_layout.png
 
@@ -661,9 +661,9 @@ The picture is made from the built GDS by layout/plot.py (``make layout-plot``).
 Results per corner
 ------------------
 
-Every figure below but those marked wire resistance comes from the ``signoff run`` of signoff/kisbal.toml that ``.ci/run`` made on a clean clone on 2026-12-23, at trim code 0, with the bias and trim cells as schematics and the sequencer from its flow netlist. The rows marked capacitance, and every row of the second table, simulate the core extracted from its layout with capacitance only (signoff/kisbal.toml). The rows marked wire resistance simulate the core extracted with the resistance of its wiring as well (signoff/kisbal_core_rc.toml). IIP3 and the gain agreement come from the real-number model fitted in that run, and the IM3 slope from the transistor two-tone runs of its fit. The saturation margin is the least vds - vdsat over M1, M1C, M2, M3, MC, the followers and their tails at the operating point of the ac bench. Power at tt is 20.7 mW. The mismatch rows (20 samples) gave at most 1.85 dB and 3.6 degrees at tt, 2.43 dB and 5.2 degrees at ss_cold, and 1.98 dB and 3.6 degrees at ss_hot, against limits of 2.5 dB and 15 degrees. The power-down current includes the clock tree of the flow netlist, which keeps switching while EN is low. The rows with the reference off wake the macro once and switch the reference source off as EN falls.
+Every figure below comes from the ``.ci/run`` on a clean clone on 2026-12-23 that ran ``signoff run`` on each configuration: all but those marked wire resistance from signoff/kisbal.toml (SIGNOFF OPEN, its 40 spec items met, one planted fault a listed miss), those marked wire resistance from signoff/kisbal_core_rc.toml (SIGNOFF PASS). They are at trim code 0, with the bias and trim cells as schematics and the sequencer from its flow netlist. The rows marked capacitance, and every row of the second table, simulate the core extracted from its layout with capacitance only (signoff/kisbal.toml). The rows marked wire resistance simulate the core extracted with the resistance of its wiring as well (signoff/kisbal_core_rc.toml). IIP3 and the gain agreement come from the real-number model fitted in that run, and the IM3 slope from the transistor two-tone runs of its fit. The saturation margin is the least vds - vdsat over M1, M1C, M2, M3, MC, the followers and their tails at the operating point of the ac bench. Power at tt is 20.7 mW. The mismatch rows (20 samples) gave at most 1.31 dB and 3.7 degrees at tt, 1.92 dB and 5.3 degrees at ss_cold, and 1.58 dB and 3.4 degrees at ss_hot, against limits of 2.5 dB and 15 degrees. They draw one sample per merged instance of the extracted core; earlier clean runs, which drew one per finger, read at most 1.85 dB at tt and 2.43 dB at ss_cold. The power-down current includes the clock tree of the flow netlist, which keeps switching while EN is low. The rows with the reference off wake the macro once and switch the reference source off as EN falls.
 
-The rows marked wire resistance come from ``signoff sim signoff/kisbal_core_rc.toml ac noise`` at each corner on the same core, run outside CI before the clamp on the trim cell's replica node was added, a device that is off while the macro is enabled. The design aims at 0.3 dB of margin under the noise-figure limit of 5.5 dB with wire resistance (at most 5.2 dB). The aim is met at tt and at the cold corners and missed at ss_hot (5.38 dB) and ff_hot (5.41 dB), although the limit is met. The floating-net row with the reference off read 1 at ff_cold in the first clean run, where the node C2T of the trim cell sat at -0.118 V. C2T has its own clamp now, and ``signoff sim`` of the standby bench at ff_cold with the reference off then read 0 floating nets and 2.80 uA (design failures). The stretch row for the noise figure at tt read 4.17 dB against 4.0 dB and is missed. The saturation margin at ss_hot (0.115 V against 0.1 V) and the slow-corner mismatch row of the gain imbalance (2.43 dB at ss_cold against 2.5 dB) are met with little room.
+The design aims at 0.3 dB of margin under the noise-figure limit of 5.5 dB with wire resistance (at most 5.2 dB). The aim is met at tt and at the cold corners and missed at ss_hot (5.38 dB) and ff_hot (5.41 dB), although the limit is met. The floating-net row with the reference off read 1 at ff_cold in the first clean run, where the node C2T of the trim cell sat at -0.118 V. C2T has its own clamp now, and ``signoff sim`` of the standby bench at ff_cold with the reference off then read 0 floating nets and 2.80 uA (design failures). The stretch row for the noise figure at tt read 4.17 dB against 4.0 dB and is missed. The saturation margin at ss_hot (0.115 V against 0.1 V) is met with little room.
 
 .. list-table::
    :header-rows: 1

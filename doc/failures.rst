@@ -187,3 +187,8 @@ Flow bench under make's job server
 ----------------------------------
 
 The first clean run with the measurement tests beside the sign-off runs (``make -j2 unit signoff``) failed the flow bench with "No rule to make target 2_1_floorplan.sdc". The flow bench starts make in the OpenROAD flow, which inherited the job server and ran its steps out of order. The sign-off runs now start with MAKEFLAGS cleared.
+
+CI time with one transistor per drawn finger
+--------------------------------------------
+
+Once the core was simulated from its extraction in signoff/kisbal.toml, a clean CI run took up to 77 minutes against its aim of 30, since Magic writes one MOS per drawn finger (746 in the core) and every transient of the macro carried them: the spec check of signoff/kisbal.toml alone took 51 and 55 minutes in two clean runs, and the run that failed first judged neither core configuration. ``make layout`` now also writes the extraction with each set of identical parallel fingers as one instance of the finger (29 instances), which signoff/kisbal.toml simulates, and ``make signoff`` runs every configuration before it fails. The next clean run took 19.8 minutes with all three configurations judged.

@@ -16,7 +16,7 @@ kisbal is a wideband balun-LNA hard macro for SKY130 at 1.8 V, made for the duty
 
 ## Results
 
-Worst case over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) at trim code 0, from the `signoff run signoff/kisbal.toml` that `.ci/run` made on a clean clone on 2026-12-23. The core (M1 to the followers) is simulated from its extracted layout, the bias and trim cells from their schematics, and the sequencer from the netlist of its OpenROAD flow. In signoff/kisbal.toml the core is extracted with capacitance only. signoff/kisbal_core_rc.toml extracts it with the resistance of its wiring as well and runs the ac and noise benches; its figures, marked "wire resistance" below, come from `signoff sim signoff/kisbal_core_rc.toml ac noise` at each corner on the same core, outside CI, because the clean run had not reached that configuration when this table was written. IIP3 is judged on the real-number model, fitted at each corner from the transistors. The drawn core passes `signoff run signoff/kisbal_core.toml` (DRC clean in Magic and KLayout, LVS match) and measures 10,442 um2.
+Worst case over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) at trim code 0, from the `.ci/run` on a clean clone on 2026-12-23 that ran `signoff run` on each of the three configurations. The core (M1 to the followers) is simulated from its extracted layout, the bias and trim cells from their schematics, and the sequencer from the netlist of its OpenROAD flow. signoff/kisbal.toml simulates the core extracted with capacitance only, with each set of parallel fingers written as one instance of the finger (m = N, mult = N). signoff/kisbal_core_rc.toml extracts the core with the resistance of its wiring as well and runs the ac and noise benches; its figures are marked "wire resistance" below. IIP3 is judged on the real-number model, fitted at each corner from the transistors. The drawn core passes signoff/kisbal_core.toml (DRC clean in Magic and KLayout, LVS match, the ac bench at every corner) and measures 10,442 um2.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
@@ -31,10 +31,10 @@ Worst case over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) at trim 
 | Gain imbalance, wire resistance | at most 2.5 dB | 0.81 dB | ss_cold |
 | Phase imbalance | at most 15 deg | 3.5 deg | ff_cold |
 | Phase imbalance, wire resistance | at most 15 deg | 3.8 deg | ff_cold |
-| Gain imbalance, 20 mismatch samples at tt | at most 2.5 dB | 1.85 dB | tt |
-| Phase imbalance, 20 mismatch samples at tt | at most 15 deg | 3.6 deg | tt |
-| Gain imbalance, 20 mismatch samples at ss_cold and ss_hot | at most 2.5 dB | 2.43 dB | ss_cold |
-| Phase imbalance, 20 mismatch samples at ss_cold and ss_hot | at most 15 deg | 5.2 deg | ss_cold |
+| Gain imbalance, 20 mismatch samples at tt | at most 2.5 dB | 1.31 dB | tt |
+| Phase imbalance, 20 mismatch samples at tt | at most 15 deg | 3.7 deg | tt |
+| Gain imbalance, 20 mismatch samples at ss_cold and ss_hot | at most 2.5 dB | 1.92 dB | ss_cold |
+| Phase imbalance, 20 mismatch samples at ss_cold and ss_hot | at most 15 deg | 5.3 deg | ss_cold |
 | Saturation margin of the core's signal path (vds - vdsat) | at least 0.1 V | 0.115 V | ss_hot |
 | Saturation margin, wire resistance | at least 0.1 V | 0.121 V | ss_hot |
 | Whole circuit, 1 GHz tone after READY | at least 10 dB | 17.0 dB | ff_hot |
@@ -56,7 +56,22 @@ Worst case over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) at trim 
 | Sequencer flow, setup and hold slack, slow corner | at least 0 ns | 27.58 and 0.708 ns | |
 | Sequencer flow, setup and hold slack, fast corner | at least 0 ns | 30.33 and 0.209 ns | |
 
-The project adds its own rows: gain, S11 and READY margin with a choke of 1 ohm at DC (every corner) and power with it at tt, the mismatch rows at the slow corners, the saturation margin, the model rows (IIP3 margin, IIP3 with the 1 ohm choke, gain at the band edges, IM3 slope), the power-down rows with the reference switched off, the rows of the core with wire resistance, and two known-answer checks of the noise-figure and S11 methods. The full tables are `build/signoff/*/spec/table.md` after a run. The first clean run read two failures, both fixed since: the flow bench stopped under make's job server, and one net of the trim cell (C2T) floated at ff_cold with the reference switched off. A second clean run on the fixed tree met 40 of the 41 items of signoff/kisbal.toml's spec check and failed one: signoff refuses a pending row for the stretch noise figure, which gates nothing, so that row has been removed and the stretch miss stands only in the table above. That run stopped there, so signoff/kisbal_core.toml and signoff/kisbal_core_rc.toml were not run whole in CI; the rows of the core with wire resistance above come from the runs outside CI named above. CI time is over its aim of 30 minutes on 8 cores: the spec rows of signoff/kisbal.toml alone took 51 and 55 minutes in the two clean runs (57 minutes for the whole second run), most of it in the transient benches (function, standby and the two-tone runs of the model bench, 10 to 18 minutes each on a loaded machine) of a core with 200 fingers each in M2 and MC.
+The project adds its own rows: gain, S11 and READY margin with a choke of 1 ohm at DC (every corner) and power with it at tt, the mismatch rows at the slow corners, the saturation margin, the model rows (IIP3 margin, IIP3 with the 1 ohm choke, gain at the band edges, IM3 slope), the power-down rows with the reference switched off, the rows of the core with wire resistance, and two known-answer checks of the noise-figure and S11 methods. The full tables are `build/signoff/*/spec/table.md` after a run. The three configurations ended so in that run: signoff/kisbal.toml SIGNOFF OPEN, with its 40 spec items met and one fault (below) a listed miss on the pending list; signoff/kisbal_core.toml SIGNOFF PASS; signoff/kisbal_core_rc.toml SIGNOFF PASS. The whole `.ci/run` took 19.8 minutes on 8 cores (1188 s): 1.1 minutes to build, then the measurement tests (4.0 minutes on one core) beside the sign-off runs. Of the sign-off, signoff/kisbal.toml took 8.2 minutes (spec 466 s, faults 24 s), signoff/kisbal_core.toml 0.5 minutes and signoff/kisbal_core_rc.toml 10.7 minutes (spec 617 s). The run minutes of each bench, summed over its runs, each run on one thread with the others beside it:
+
+| Configuration | Bench | Runs | Run minutes |
+|---|---|---|---|
+| kisbal | function | 10 | 20.3 |
+| kisbal | standby | 10 | 19.7 |
+| kisbal | model | 10 | 12.0 |
+| kisbal | ac | 70 | 1.6 |
+| kisbal | flow | 1 | 1.1 |
+| kisbal | logic | 1 | 0.5 |
+| kisbal | noise, noise_check, reset, s11_check | 9 | 0.1 |
+| kisbal_core | ac | 5 | 0.3 |
+| kisbal_core_rc | ac | 5 | 37.0 |
+| kisbal_core_rc | noise | 5 | 17.4 |
+
+The spec check of signoff/kisbal.toml took 51 and 55 minutes in earlier clean runs, when the core was simulated with one MOS per drawn finger (746 in the core), and one whole CI run 77 minutes. Magic's netlist and the merged one gave the same figures to the 5 digits printed in all 45 runs of the ac, noise, function, standby and model benches at the five corners, but one power-down reference current of 1.2652 against 1.2653 pA (design review). The mismatch rows now draw one sample per merged instance rather than one per finger, so their samples are other draws than those of the earlier runs; the earlier clean runs read 1.85 dB and 3.6 degrees at tt and 2.43 dB and 5.2 degrees at the slow corners.
 
 Four faults are planted under tests/faults. A missing R1 unit (schematic and layout script) fails the gain imbalance, a resistor unit of R2 drawn on DP fails LVS in signoff/kisbal_core.toml, and READY one cycle early in the sequencer fails the logic bench. The fourth, the VG1 clamp wired to PD_B, turns M1 off, and the model bench then refuses its fit, because the bias never settles. The fault check counts a run without a value as no failure, so this fault is a listed miss in `signoff/pending`. No single slip of the circuit tried here took the model's IIP3 below -10 dBm while the fit stood; the lowest was -9.5 dBm at ss_cold (design failures). The other open items are the gm3 null at ff_hot, which lies at code 7 in the gm3 record. The stretch noise figure at tt (4.17 dB against 4.0 dB) is missed; a stretch row gates nothing and signoff takes no pending row for it.
 

@@ -90,7 +90,7 @@ Every unit passes Magic and KLayout DRC and matches its schematic. Magic extract
 
 ## Results
 
-Each cell gives two figures at trim code 0: first the core extracted with capacitance only, from the ac and noise benches of the `signoff run signoff/kisbal.toml` that `.ci/run` made on a clean clone on 2026-12-23, then the core extracted with the resistance of its wiring as well, from `signoff sim signoff/kisbal_core_rc.toml ac noise` at each corner on the same core, run outside CI before the clamp on the trim cell's replica node was added (a device that is off while the macro is enabled). DRC is clean in Magic and KLayout, and LVS matches (`signoff run signoff/kisbal_core.toml`). The supply current is that of the analog macro (core, bias and trim cells) from VDD at the operating point of the ac bench.
+Each cell gives two figures at trim code 0, both from the `.ci/run` on a clean clone on 2026-12-23: first the core extracted with capacitance only, from the ac and noise benches of its `signoff run signoff/kisbal.toml`, then the core extracted with the resistance of its wiring as well, from its `signoff run signoff/kisbal_core_rc.toml`. DRC is clean in Magic and KLayout, and LVS matches (`signoff run signoff/kisbal_core.toml` in the same run). The supply current is that of the analog macro (core, bias and trim cells) from VDD at the operating point of the ac bench.
 
 | Corner | Gain (dB) | S11 (dB) | NF (dB) | Gain imbalance (dB) | Phase imbalance (deg) | Saturation margin (V) | Supply current (mA) |
 |---|---|---|---|---|---|---|---|
@@ -102,7 +102,7 @@ Each cell gives two figures at trim code 0: first the core extracted with capaci
 
 The design aims at 0.3 dB of margin under the noise-figure limit of 5.5 dB with wire resistance. It is met at tt and the cold corners and missed at ss_hot (5.38 dB) and ff_hot (5.41 dB), 0.12 and 0.09 dB under the limit. Wire resistance adds 0.28 to 0.37 dB to the noise figure at every corner.
 
-The largest wiring contributors to the output noise at ff_hot with wire resistance, from the per-device output of .noise at 1 GHz on the netlist of that run (`noise v(outp,outn) vsrc lin 1 1e9 1e9 1` with `print all`, run again outside the sign-off), as shares of the output noise power:
+The largest wiring contributors to the output noise at ff_hot with wire resistance, from the per-device output of .noise at 1 GHz on the netlist of an earlier `signoff sim signoff/kisbal_core_rc.toml noise` run on the same drawn core, whose noise figure at ff_hot (5.41 dB) the CI run repeats (`noise v(outp,outn) vsrc lin 1 1e9 1e9 1` with `print all`, run again outside the sign-off), as shares of the output noise power:
 
 | Net | Share (%) |
 |---|---|
