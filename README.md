@@ -56,7 +56,7 @@ Worst case over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) at trim 
 | Sequencer flow, setup and hold slack, slow corner | at least 0 ns | 27.58 and 0.708 ns | |
 | Sequencer flow, setup and hold slack, fast corner | at least 0 ns | 30.33 and 0.209 ns | |
 
-The project adds its own rows: gain, S11 and READY margin with a choke of 1 ohm at DC (every corner) and power with it at tt, the mismatch rows at the slow corners, the saturation margin, the model rows (IIP3 margin, IIP3 with the 1 ohm choke, gain at the band edges, IM3 slope), the power-down rows with the reference switched off, the rows of the core with wire resistance, and two known-answer checks of the noise-figure and S11 methods. The full tables are `build/signoff/*/spec/table.md` after a run. The three configurations ended so in that run: signoff/kisbal.toml SIGNOFF OPEN, with its 40 spec items met and one fault (below) a listed miss on the pending list; signoff/kisbal_core.toml SIGNOFF PASS; signoff/kisbal_core_rc.toml SIGNOFF PASS. The whole `.ci/run` took 19.8 minutes on 8 cores (1188 s): 1.1 minutes to build, then the measurement tests (4.0 minutes on one core) beside the sign-off runs. Of the sign-off, signoff/kisbal.toml took 8.2 minutes (spec 466 s, faults 24 s), signoff/kisbal_core.toml 0.5 minutes and signoff/kisbal_core_rc.toml 10.7 minutes (spec 617 s). The run minutes of each bench, summed over its runs, each run on one thread with the others beside it:
+The project adds its own rows: gain, S11 and READY margin with a choke of 1 ohm at DC (every corner) and power with it at tt, the mismatch rows at the slow corners, the saturation margin, the model rows (IIP3 margin, IIP3 with the 1 ohm choke, gain at the band edges, IM3 slope), the power-down rows with the reference switched off, the rows of the core with wire resistance, and two known-answer checks of the noise-figure and S11 methods. The full tables are `build/signoff/*/spec/table.md` after a run. The three configurations ended so in that run: signoff/kisbal.toml SIGNOFF OPEN, with its 40 spec items met and one fault (below) a listed miss on the pending list; signoff/kisbal_core.toml SIGNOFF PASS; signoff/kisbal_core_rc.toml SIGNOFF PASS. The whole `.ci/run` took 19.8 minutes on 8 cores (1188 s): 1.1 minutes to build, then the measurement tests (4.0 minutes on one core) beside the sign-off runs. Of the sign-off, signoff/kisbal.toml took 8.2 minutes (spec 466 s, faults 24 s), signoff/kisbal_core.toml 0.5 minutes and signoff/kisbal_core_rc.toml 10.7 minutes (spec 617 s). The run minutes of each bench, summed over its runs, each run on one ngspice thread with the others beside it, add up to about 110 minutes; on a machine of 2 cores CI would therefore take about an hour, an estimate from these figures that was not run:
 
 | Configuration | Bench | Runs | Run minutes |
 |---|---|---|---|
@@ -73,7 +73,7 @@ The project adds its own rows: gain, S11 and READY margin with a choke of 1 ohm 
 
 The spec check of signoff/kisbal.toml took 51 and 55 minutes in earlier clean runs, when the core was simulated with one MOS per drawn finger (746 in the core), and one whole CI run 77 minutes. Magic's netlist and the merged one gave the same figures to the 5 digits printed in all 45 runs of the ac, noise, function, standby and model benches at the five corners, but one power-down reference current of 1.2652 against 1.2653 pA (design review). The mismatch rows now draw one sample per merged instance rather than one per finger, so their samples are other draws than those of the earlier runs; the earlier clean runs read 1.85 dB and 3.6 degrees at tt and 2.43 dB and 5.2 degrees at the slow corners.
 
-Four faults are planted under tests/faults. A missing R1 unit (schematic and layout script) fails the gain imbalance, a resistor unit of R2 drawn on DP fails LVS in signoff/kisbal_core.toml, and READY one cycle early in the sequencer fails the logic bench. The fourth, the VG1 clamp wired to PD_B, turns M1 off, and the model bench then refuses its fit, because the bias never settles. The fault check counts a run without a value as no failure, so this fault is a listed miss in `signoff/pending`. No single slip of the circuit tried here took the model's IIP3 below -10 dBm while the fit stood; the lowest was -9.5 dBm at ss_cold (design failures). The other open items are the gm3 null at ff_hot, which lies at code 7 in the gm3 record. The stretch noise figure at tt (4.17 dB against 4.0 dB) is missed; a stretch row gates nothing and signoff takes no pending row for it.
+Four faults are planted under tests/faults. A missing R1 unit (schematic and layout script) fails the gain imbalance, a resistor unit of R2 drawn on DP fails LVS in signoff/kisbal_core.toml, and READY one cycle early in the sequencer fails the logic bench. The fourth, the VG1 clamp wired to PD_B, turns M1 off, and the model bench then refuses its fit, because the bias never settles. The fault check counts a run without a value as no failure, so this fault is a listed miss in `signoff/pending`. No single slip of the circuit tried here took the model's IIP3 below -10 dBm while the fit stood; the lowest was -9.5 dBm at ss_cold (design failures). The other open items are the gm3 null at ff_hot, which lies at code 7 in the gm3 record, and the repairs of the review of the core held with wire resistance that are not built yet: netlists written as their drawn fingers, the core with wire resistance at the crossings of process with the other resistor corner (where the review read a noise figure of up to 5.99 dB), the two-tone record with M3 off, power-down after a whole wake-up, and a planted slip that the IIP3 margin catches (each with its reason on `signoff/pending`). The stretch noise figure at tt (4.17 dB against 4.0 dB) is missed; a stretch row gates nothing and signoff takes no pending row for it.
 
 Figures of each corner, the trim code, the output levels, the model and its fit, the sequencer's flow, the crossings, the noise contributors and IIP3 against trim code are in [the datasheet](doc/datasheet.rst).
 
