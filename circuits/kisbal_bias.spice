@@ -5,9 +5,9 @@
 * reference diode with a footer switch; the footer opens on pd, so the pin rises to the
 * source's rail instead of sinking 100 uA, and the foot is pulled to vdd so nothing floats
 * two tail fingers at 100 uA, 1/15 of a follower tail, and as long as the tail
-xmnref iref iref foot vss sky130_fd_pr__nfet_01v8 w=8 l=0.65 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xmnref iref iref foot vss sky130_fd_pr__nfet_01v8 w=4 l=0.65 m=2 mult=2 ad=0.58 as=0.58 pd=4.29 ps=4.29
 * 20 um: about 4 mV at 100 uA with vdd on the gate, also at 1.62 V
-xmfoot foot pd_b vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+xmfoot foot pd_b vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=4 mult=4 ad=0.725 as=0.725 pd=5.29 ps=5.29
 xupfoot foot pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * tail bias through a low-pass, so the reference noise is not multiplied into the tails; at
@@ -19,17 +19,17 @@ xcvbf vbf vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 * the nmos side is one finger of the diode, at its length, and has a footer half the size of
 * the diode's, so both drop the same
 xmnp pref iref footp vss sky130_fd_pr__nfet_01v8 w=4 l=0.65 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmfootp footp pd_b vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=11.16 ps=21.16
+xmfootp footp pd_b vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=2 mult=2 ad=0.725 as=0.725 pd=5.29 ps=5.29
 xupfootp footp pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmpref pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=6.96 pd=41.16 ps=50.16
+xmpref pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 m=20 mult=20 ad=0.29 as=0.29 pd=2.29 ps=2.29
 * about 70 uA into the m1 replica and 50 uA into the m2 replica; each is one unit finger,
 * and the ratios were set at tt against the replicas' lower vds and higher source-body bias
-xmp1 g1r pref vdd vdd sky130_fd_pr__pfet_01v8 w=56 l=0.5 nf=7 ad=9.28 as=9.28 pd=66.6 ps=66.6
-xmp2 vg2 pref vdd vdd sky130_fd_pr__pfet_01v8 w=44 l=0.5 nf=4 ad=6.38 as=7.656 pd=45.16 ps=54.16
-xmpc vcr pref vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=6.96 pd=41.16 ps=50.16
+xmp1 g1r pref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 m=28 mult=28 ad=0.29 as=0.29 pd=2.29 ps=2.29
+xmp2 vg2 pref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 m=22 mult=22 ad=0.29 as=0.29 pd=2.29 ps=2.29
+xmpc vcr pref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 m=20 mult=20 ad=0.29 as=0.29 pd=2.29 ps=2.29
 * the m2 replica's current plus the 50 uA that the ladder takes from the trim replica
-xmpt itop pref vdd vdd sky130_fd_pr__pfet_01v8 w=86 l=0.5 nf=8 ad=12.47 as=15.587 pd=88.32 ps=110.2
-xmpw na pref vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmpt itop pref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 m=43 mult=43 ad=0.29 as=0.29 pd=2.29 ps=2.29
+xmpw na pref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 m=5 mult=5 ad=0.29 as=0.29 pd=2.29 ps=2.29
 
 * m1 replica referred to rf_in, so the choke's dc resistance drops out of m1's current
 * one unit finger, 1/24 of m1, under one cascode finger; rx equals rf, so vg1 - rf_in equals
@@ -46,26 +46,26 @@ xcvg1 vg1 vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
 * m2 replica, 1/100 of m2 in m2's 2 um fingers, under a cascode of mc's fingers, so its vds matches
 * the 0.45 V of m2 rather than its own vgs; then rb2 to the ac-coupled gate
-xm2c vg2 vcr c2r vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-xm2r c2r vg2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xm2c vg2 vcr c2r vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=2 mult=2 ad=0.29 as=0.29 pd=2.29 ps=2.29
+xm2r c2r vg2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=2 mult=2 ad=0.29 as=0.29 pd=2.29 ps=2.29
 xrb2 vg2 g2 vss sky130_fd_pr__res_high_po w=0.69 l=20.2
 * precharge shorts rb2 while pre is high
 xmpren vg2 pre g2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmprep vg2 pre_b g2 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xmprep vg2 pre_b g2 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=2 mult=2 ad=0.58 as=0.58 pd=4.29 ps=4.29
 xmprei pre_b pre vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmprej pre_b pre vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * the gate above can't pass 0.86 V at 1.62 V, so while pre is high two replica fingers with
 * their cascode also sit on g2 as a diode, fed twice the replica current; both switches
 * are at the rails, where they see full gate drive
-xmpsw psw pre_b vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-xmpp g2 pref psw vdd sky130_fd_pr__pfet_01v8 w=88 l=0.5 nf=8 ad=12.76 as=15.95 pd=90.32 ps=112.9
-xm2pc g2 vcr c2p vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
-xm2p c2p g2 s2p vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
-xm2ps s2p pre vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xmpsw psw pre_b vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=4 mult=4 ad=0.725 as=0.725 pd=5.29 ps=5.29
+xmpp g2 pref psw vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 m=44 mult=44 ad=0.29 as=0.29 pd=2.29 ps=2.29
+xm2pc g2 vcr c2p vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=4 mult=4 ad=0.29 as=0.29 pd=2.29 ps=2.29
+xm2p c2p g2 s2p vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=4 mult=4 ad=0.29 as=0.29 pd=2.29 ps=2.29
+xm2ps s2p pre vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=2 mult=2 ad=0.58 as=0.58 pd=4.29 ps=4.29
 xuppsw psw pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * cascode gate: two fingers of mc at 50 uA over a resistor that sets cx near 0.45 V
-xmcr vcr vcr scr vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xmcr vcr vcr scr vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=2 mult=2 ad=0.29 as=0.29 pd=2.29 ps=2.29
 xrcas scr vss vss sky130_fd_pr__res_high_po w=0.69 l=20.1
 xrvcas vcr vcas vss sky130_fd_pr__res_high_po w=0.69 l=5
 xcvcas vcas vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
@@ -73,7 +73,7 @@ xcvcas vcas vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 * ptat ladder current: widlar pair at 32:1 in width with 12.5 uA into ma, so that
 * ib rw = nUT ln(32 x 12.5 uA / ib), near 100 mV at tt; mb's drain is the ladder bottom
 xma na na vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmb lad na sw vss sky130_fd_pr__nfet_01v8 w=128 l=1 nf=32 ad=18.56 as=19.14 pd=132.64 ps=137.28
+xmb lad na sw vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=32 mult=32 ad=0.58 as=0.58 pd=4.29 ps=4.29
 * rw is six 300 ohm ladder units, so one ladder step is a sixth of ib rw (about 17 mV at tt)
 xrw1 sw sw1 vss sky130_fd_pr__res_high_po w=2.85 l=1.375
 xrw2 sw1 sw2 vss sky130_fd_pr__res_high_po w=2.85 l=1.375

@@ -4,21 +4,21 @@
 
 * common-gate input
 * 24 unit fingers of 4 um: gm1 + gmb1 near 23 mS at 2.0 mA sets Re Zin near 40 ohm
-xm1 d1 vg1 rf_in vss sky130_fd_pr__nfet_01v8 w=96 l=0.15 nf=24 ad=13.92 as=15.08 pd=102.96 ps=111.54
+xm1 d1 vg1 rf_in vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=24 mult=24 ad=0.58 as=0.58 pd=4.29 ps=4.29
 * cascode of the same size, so m1 sits at the drain voltage of its replica at every supply
-xm1c dp vcas d1 vss sky130_fd_pr__nfet_01v8 w=96 l=0.15 nf=24 ad=13.92 as=15.08 pd=102.96 ps=111.54
+xm1c dp vcas d1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=24 mult=24 ad=0.58 as=0.58 pd=4.29 ps=4.29
 
 * common-source pair on one cascode
 * 400 um near gm/Id of 11: gm2 near 55 mS at 5.4 mA with a small negative gm3, which
 * costs less current than the same gm at a higher overdrive. 2 um fingers: the gate resistance of
 * 4 um fingers added about 0.14 dB to the noise figure
-xm2 cx g2 vss vss sky130_fd_pr__nfet_01v8 w=400 l=0.15 nf=200 ad=58.0 as=58.58 pd=458.0 ps=462.58
+xm2 cx g2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=200 mult=200 ad=0.29 as=0.29 pd=2.29 ps=2.29
 * 52 unit fingers below threshold: their positive gm3 nulls that of M2 near 0.64 V at tt,
 * against the larger drain swing of the 87 ohm r2
-xm3 cx g3 vss vss sky130_fd_pr__nfet_01v8 w=208 l=0.15 nf=52 ad=30.16 as=31.32 pd=223.08 ps=231.66
+xm3 cx g3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=52 mult=52 ad=0.58 as=0.58 pd=4.29 ps=4.29
 * 400 um with cx near 0.45 V: the cascode node moves little with the current, and a moving
 * cx adds to the negative gm3 of M2. Fingers as M2's, since both share the rows
-xmc dn vcas cx vss sky130_fd_pr__nfet_01v8 w=400 l=0.15 nf=200 ad=58.0 as=58.58 pd=458.0 ps=462.58
+xmc dn vcas cx vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=200 mult=200 ad=0.29 as=0.29 pd=2.29 ps=2.29
 
 * ac coupling to the common-source gates
 * 6 pF passes about 90% of the input to g2; bottom plates on the gate side
@@ -45,21 +45,21 @@ xr2i vdd dn vss sky130_fd_pr__res_high_po w=2.85 l=5.6
 
 * output followers, body tied to source in an isolated p-well to save the body effect
 * 72 fingers below threshold: 1/gm near 34 ohm at 1.9 mA (tt), and low noise against the tail
-xmfp fdp dp outp outp sky130_fd_pr__nfet_01v8 w=288 l=0.15 nf=72 ad=41.76 as=42.92 pd=308.88 ps=317.46
-xmfn fdn dn outn outn sky130_fd_pr__nfet_01v8 w=288 l=0.15 nf=72 ad=41.76 as=42.92 pd=308.88 ps=317.46
+xmfp fdp dp outp outp sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=72 mult=72 ad=0.58 as=0.58 pd=4.29 ps=4.29
+xmfn fdn dn outn outn sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=72 mult=72 ad=0.58 as=0.58 pd=4.29 ps=4.29
 
 * drain switches, open in power-down so the followers can't drive their clamps
 * 48 um at 0.18 um: about 0.21 V drop at 1.7 mA at ss_cold; at 0.15 um the kit's pfet leaks
 * about 5 uA here at ff_hot with vdd across it, at 0.18 um about 30 nA
-xmsp fdp pd vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.18 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06
-xmsn fdn pd vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.18 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06
+xmsp fdp pd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.18 m=12 mult=12 ad=0.58 as=0.58 pd=4.29 ps=4.29
+xmsn fdn pd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.18 m=12 mult=12 ad=0.58 as=0.58 pd=4.29 ps=4.29
 
 * follower tails, 15:1 from the reference diode on vbf (1.5 mA)
 * 0.65 um long for a vdsat near 0.27 V at ss_hot, where outn sits near 0.4 V at 1.62 V; at 2 um
 * they needed 0.46 V there and left saturation. 30 fingers rather than 26 raise the follower gm
 * against the larger noise current of the shorter tails.
-xmtp outp vbf vss vss sky130_fd_pr__nfet_01v8 w=120 l=0.65 nf=30 ad=17.4 as=18.56 pd=128.7 ps=137.28
-xmtn outn vbf vss vss sky130_fd_pr__nfet_01v8 w=120 l=0.65 nf=30 ad=17.4 as=18.56 pd=128.7 ps=137.28
+xmtp outp vbf vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.65 m=30 mult=30 ad=0.58 as=0.58 pd=4.29 ps=4.29
+xmtn outn vbf vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.65 m=30 mult=30 ad=0.58 as=0.58 pd=4.29 ps=4.29
 
 * power-down clamps
 xmop outp pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -3,8 +3,8 @@
 .subckt kisbal_trim trim2 trim1 trim0 itop lad vcas g3 pre pd vdd vss
 
 * m2 replica with its cascode, as in the bias cell; itop brings 50 uA more for the ladder
-xm2tc itop vcas c2t vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm2t c2t itop vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm2tc itop vcas c2t vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=2 mult=2 ad=0.29 as=0.29 pd=2.29 ps=2.29
+xm2t c2t itop vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=2 mult=2 ad=0.29 as=0.29 pd=2.29 ps=2.29
 
 * ladder of 300 ohm res_high_po units: six for the offset to tap 7, one per step below;
 * the offset puts the gm3 null of tt near code 4
@@ -63,7 +63,7 @@ xchp b1 trim2_b vg3 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.
 * rb3 to the ac-coupled gate, shorted while pre is high
 xrb3 vg3 g3 vss sky130_fd_pr__res_high_po w=0.69 l=20.2
 xmpren vg3 pre g3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmprep vg3 pre_b g3 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xmprep vg3 pre_b g3 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=2 mult=2 ad=0.58 as=0.58 pd=4.29 ps=4.29
 xmprei pre_b pre vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmprej pre_b pre vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
