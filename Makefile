@@ -81,12 +81,12 @@ plots:
 clean:
 	rm -rf build
 
-# transistor two-tone runs of IIP3 against trim code, outside CI, three runs at a time;
-# every run gets its own --out, because signoff refuses a second run in a bench's default folder.
-# A run takes about 3.5 minutes on the schematic and about 20 on the extracted core, so the
-# schematic is the default (TWOTONE_VIEW= runs the extraction).
+# transistor two-tone runs of IIP3 against trim code on the extracted core, outside CI, three runs
+# at a time; every run gets its own --out, because signoff refuses a second run in a bench's default
+# folder. A run takes about 4 minutes on the extraction with its fingers merged
+# (TWOTONE_VIEW=--schematic runs the schematic).
 TWOTONE_CONFIG := signoff/records/kisbal_records.toml
-TWOTONE_VIEW := --schematic
+TWOTONE_VIEW :=
 TWOTONE_CORNERS := ss_cold ss_hot ff_cold ff_hot
 TWOTONE_CODES := 0 2 4 6
 TWOTONE_RUNS := $(addprefix tt_code,0 1 2 3 4 5 6 7) \
@@ -101,6 +101,7 @@ twotone: seq layout
 	$(PYTHON) scripts/iip3.py --table build/twotone/iip3_codes.csv --runs-in build/twotone $(TWOTONE_RUNS)
 
 build/twotone/%.seconds:
+	@mkdir -p build/twotone
 	@start=$$(date +%s); \
 	signoff sim $(TWOTONE_CONFIG) twotone -j 1 $(TWOTONE_VIEW) --corner $(firstword $(subst _code, ,$*)) \
 		--at code=$(lastword $(subst _code, ,$*)) --out build/twotone/$* > build/twotone/$*.log 2>&1; \
@@ -109,8 +110,16 @@ build/twotone/%.seconds:
 	echo "$* done in $$(cat $@) s with status $$status"; \
 	exit $$status
 
+# ngspice on a deck of a signoff run, in its folder $(2), with the init that signoff wrote for the run
+# $(1). ngspice 45 reads a .spiceinit in the working folder ahead of SPICE_USERINIT_DIR, so the folder
+# must hold none.
+run_ngspice = { test -f $(1)/spice/.spiceinit || { echo "no ngspice init in $(1)/spice"; false; }; } && \
+	{ test ! -e $(2)/.spiceinit || { echo "$(2)/.spiceinit would replace the init of the run"; false; }; } && \
+	(init=$$(cd $(1)/spice && pwd) && cd $(2) && SPICE_USERINIT_DIR=$$init ngspice -b $(3) > $(4) 2>&1)
+
 # noise figure with an estimate of the gate resistance, outside CI: the schematic noise deck of
-# each corner is run again with a series resistor at the gate of each device below
+# each corner is run again with a series resistor at the gate of each device below. It stays on the
+# schematic, because the resistors are placed by the schematic's device names.
 NOISE_GATE_CORNERS := tt ss_cold ss_hot ff_cold ff_hot ss_rlow_hot_lv ss_rlow_hot_hv ff_hot_lv tt_hot
 NOISE_GATE_DEVICES := --device xm1=7.5 --device xm1c=7.5 --device xm2=2 --device xmc=2 \
 	--device xm3=3.5 --device xmfp=2.5 --device xmfn=2.5
@@ -129,8 +138,7 @@ noise-gate: seq layout
 			$(NOISE_GATE_DEVICES) -o $$run/cells_gate.spice || exit 1; \
 		sed 's/^\.include cells\.spice$$/.include cells_gate.spice/' $$run/run.sp > $$run/gate.sp; \
 		grep -q '^\.include cells_gate\.spice$$' $$run/gate.sp || { echo "no cells include in $$run/run.sp"; exit 1; }; \
-		echo "set ngbehavior=hsa" > $$run/.spiceinit; \
-		(cd $$run && ngspice -b gate.sp > gate.log 2>&1) || { echo "ngspice failed in $$run"; exit 1; }; \
+		$(call run_ngspice,$$out,$$run,gate.sp,gate.log) || { echo "ngspice failed in $$run"; exit 1; }; \
 		plain=$$(sed -n 's/^nf_db = //p' $$run/run.log); gated=$$(sed -n 's/^nf_db = //p' $$run/gate.log); \
 		[ -n "$$plain" ] && [ -n "$$gated" ] || { echo "no nf_db in $$run"; exit 1; }; \
 		echo "$$corner $$plain $$gated" >> build/records/noise_gate.txt; \
@@ -160,9 +168,10 @@ build/records/crossings/%.txt:
 	@bench=$(firstword $(subst __, ,$*)); corner=$(lastword $(subst __, ,$*)); \
 	signoff sim signoff/records/kisbal_records.toml $$bench --corner $$corner --samples 0 -j 1 \
 		--out build/records/crossings/$* > build/records/crossings/$*.log 2>&1; \
-	grep "^$$bench $$corner:" build/records/crossings/$*.log > $@.part && mv $@.part $@
+	grep "^$$bench $$corner: [a-z0-9_]*=" build/records/crossings/$*.log > $@.part && mv $@.part $@
 
-# share of each device in the output noise at the worst corner, on the schematic, outside CI
+# share of each device in the output noise at the worst corner, outside CI. It stays on the
+# schematic, because the groups below are the schematic's device names.
 BREAKDOWN_CORNER := ff_hot
 BREAKDOWN_GROUPS := --group "M2=xcore\.xm2$$" --group "R1=xcore\.xr1[a-z]$$" --group "R2=xcore\.xr2[a-z]$$" \
 	--group "followers=xcore\.xmf[pn]$$" --group "follower tails=xcore\.xmt[pn]$$" --group "M3=xcore\.xm3$$" \
@@ -179,15 +188,46 @@ noise-breakdown: seq layout
 	cd build/records/noise_breakdown/spec/noise/$(BREAKDOWN_CORNER) && \
 		sed 's/^noise v(outp,outn) vsrc lin 1 1e9 1e9$$/noise v(outp,outn) vsrc lin 1 1e9 1e9 1\nsetplot noise1\nprint all > densities.txt/' \
 			run.sp > breakdown.sp && \
-		grep -q "^print all > densities.txt" breakdown.sp && \
-		echo "set ngbehavior=hsa" > .spiceinit && \
-		ngspice -b breakdown.sp > breakdown.log 2>&1
+		grep -q "^print all > densities.txt" breakdown.sp
+	$(call run_ngspice,build/records/noise_breakdown,build/records/noise_breakdown/spec/noise/$(BREAKDOWN_CORNER),breakdown.sp,breakdown.log)
 	$(PYTHON) scripts/noise_breakdown.py build/records/noise_breakdown/spec/noise/$(BREAKDOWN_CORNER)/densities.txt \
 		$(BREAKDOWN_GROUPS) > build/records/noise_breakdown.txt
 	cat build/records/noise_breakdown.txt
 
-# summed gm3 of the common-source pair against the M3 gate bias, schematic core, outside CI
+# noise budget of the core extracted with wire resistance at the worst crossing, outside CI: the
+# densities of every device and wire of signoff/kisbal_core_rc.toml's noise run, grouped by the nets
+# of the extracted devices (Magic may write a MOS with its source first); the noise row may be missed
+# there, which the record shows
+BUDGET_CORNER := ss_rlow_hot_lv
+BUDGET_GROUPS := --group "M2=g=g2 " --group "M3=g=g3 " --group "MC=g=vcas s=dn|d=dn g=vcas" \
+	--group "M1=g=vg1 " --group "M1C=g=vcas " --group "R1=res \S+ dp|res dp" --group "R2=res \S+ dn|res dn" \
+	--group "follower P=g=dp " --group "follower N=g=dn " --group "follower tails=g=vbf " \
+	--group "switches and clamps=g=pd " --group "wiring=xcore\.rw[0-9]+ " --group "board choke=^xchoke" \
+	--group "bias and trim=xdut\.x(bias|trim)\." --group "output loads=xload"
+
+.PHONY: noise-budget
+
+noise-budget: seq layout
+	rm -rf build/records/noise_budget build/records/noise_budget.txt
+	mkdir -p build/records
+	-signoff sim signoff/kisbal_core_rc.toml noise --corner $(BUDGET_CORNER) -j 1 --out build/records/noise_budget \
+		> build/records/noise_budget.log 2>&1
+	@grep -q "^noise $(BUDGET_CORNER): nf_db=" build/records/noise_budget.log || { cat build/records/noise_budget.log; exit 1; }
+	cd build/records/noise_budget/spec/noise/$(BUDGET_CORNER) && \
+		sed 's/^noise v(outp,outn) vsrc lin 1 1e9 1e9$$/noise v(outp,outn) vsrc lin 1 1e9 1e9 1\nsetplot noise1\nprint all > densities.txt/' \
+			run.sp > breakdown.sp && \
+		grep -q "^print all > densities.txt" breakdown.sp
+	$(call run_ngspice,build/records/noise_budget,build/records/noise_budget/spec/noise/$(BUDGET_CORNER),breakdown.sp,breakdown.log)
+	run=build/records/noise_budget/spec/noise/$(BUDGET_CORNER); \
+	nf=$$(sed -n 's/^nf_db = //p' $$run/run.log); [ -n "$$nf" ] || { echo "no nf_db in $$run/run.log"; exit 1; }; \
+	$(PYTHON) scripts/noise_breakdown.py $$run/densities.txt --netlist $$run/cells.spice --nf-db $$nf \
+		$(BUDGET_GROUPS) > build/records/noise_budget.txt
+	cat build/records/noise_budget.txt
+
+# summed gm3 of the common-source pair against the M3 gate bias, extracted core, outside CI
+# (GM3_VIEW=--schematic runs the schematic)
 GM3_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+GM3_VIEW :=
 
 .PHONY: gm3
 
@@ -195,10 +235,13 @@ gm3: seq layout
 	rm -rf build/records/gm3 build/records/gm3.txt
 	mkdir -p build/records/gm3
 	@for corner in $(GM3_CORNERS); do \
-		signoff sim signoff/records/kisbal_records.toml gm3 --corner $$corner --schematic -j 1 \
+		signoff sim signoff/records/kisbal_records.toml gm3 --corner $$corner $(GM3_VIEW) -j 1 \
 			--out build/records/gm3/$$corner > build/records/gm3/$$corner.log 2>&1; \
-		grep "^gm3 $$corner\|^row" build/records/gm3/$$corner.log >> build/records/gm3.txt \
-			|| echo "gm3 $$corner: no result" >> build/records/gm3.txt; \
+		if grep -q "^gm3 $$corner: gm3_sum_ma_v3=" build/records/gm3/$$corner.log; then \
+			grep "^gm3 $$corner:\|^row" build/records/gm3/$$corner.log >> build/records/gm3.txt; \
+		else \
+			echo "gm3 $$corner: no result, see build/records/gm3/$$corner.log" >> build/records/gm3.txt; \
+		fi; \
 	done
 	cat build/records/gm3.txt
 	@! grep -q "no result" build/records/gm3.txt
@@ -245,13 +288,13 @@ model-fit: seq layout
 # IIP3 of the model against trim code at every corner, outside CI, MODEL_CODES_JOBS runs at a
 # time (each runs its two transistor two-tone levels side by side, so two simulators a run), with
 # the transistor two-tone table of make twotone and the gm3 record of make gm3 beside it. The
-# schematic core is the default, as for make twotone (MODEL_CODES_VIEW= fits the extraction).
+# extracted core is the default, as for make twotone (MODEL_CODES_VIEW=--schematic fits the schematic).
 # MODEL_CODES_DCR sets the choke's dc resistance; it is always given, because without it the
 # low-resistance row of the model bench would add a second run to every code. Another value than
 # the deck's 19.6 ohm writes its own folder and plot (make model-codes MODEL_CODES_DCR=1).
 MODEL_CODES_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 MODEL_CODES_JOBS := 3
-MODEL_CODES_VIEW := --schematic
+MODEL_CODES_VIEW :=
 MODEL_CODES_DCR := 19.6
 MODEL_CODES_SUFFIX := $(if $(filter-out 19.6,$(MODEL_CODES_DCR)),_dcr$(MODEL_CODES_DCR))
 MODEL_CODES_DIR := build/model_codes$(MODEL_CODES_SUFFIX)

@@ -13,6 +13,9 @@ xbench port rf_in outp outn vdd vdrv 0 board_enabled
 .param dcr=19.6
 xchoke rf_in 0 board_choke dcr={dcr}
 
+* klu solves the extracted core's resistor mesh about seven times faster than the default
+.option klu
+
 .control
 set num_threads=1
 op

@@ -4,7 +4,7 @@
 
 * reference diode with a footer switch; the footer opens on pd, so the pin rises to the
 * source's rail instead of sinking 100 uA, and the foot is pulled to vdd so nothing floats
-* two tail fingers at 100 uA, 1/15 of a follower tail, and as long as the tail
+* two tail fingers at 100 uA, 2/21 of a follower tail, and as long as the tail
 xmnref iref iref foot vss sky130_fd_pr__nfet_01v8 w=4 l=0.65 m=2 mult=2 ad=0.58 as=0.58 pd=4.29 ps=4.29
 * 20 um: about 4 mV at 100 uA with vdd on the gate, also at 1.62 V
 xmfoot foot pd_b vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=4 mult=4 ad=0.725 as=0.725 pd=5.29 ps=5.29
@@ -15,20 +15,21 @@ xupfoot foot pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 xrvbf iref vbf vss sky130_fd_pr__res_high_po w=0.69 l=2.8
 xcvbf vbf vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
-* pmos mirror, 50 uA reference; 10 um per 12.5 uA keeps vsg near 1.1 V for headroom at 1.62 V
+* pmos mirror, 50 uA reference in 2 um fingers at 2.5 uA each, which keeps vsg near 1.1 V for
+* headroom at 1.62 V
 * the nmos side is one finger of the diode, at its length, and has a footer half the size of
 * the diode's, so both drop the same
 xmnp pref iref footp vss sky130_fd_pr__nfet_01v8 w=4 l=0.65 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmfootp footp pd_b vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=2 mult=2 ad=0.725 as=0.725 pd=5.29 ps=5.29
 xupfootp footp pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpref pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 m=20 mult=20 ad=0.29 as=0.29 pd=2.29 ps=2.29
-* about 70 uA into the m1 replica and 50 uA into the m2 replica; each is one unit finger,
+* about 70 uA into the m1 replica and 67.5 uA into the m2 replica; each is one unit finger,
 * and the ratios were set at tt against the replicas' lower vds and higher source-body bias
 xmp1 g1r pref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 m=28 mult=28 ad=0.29 as=0.29 pd=2.29 ps=2.29
-xmp2 vg2 pref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 m=22 mult=22 ad=0.29 as=0.29 pd=2.29 ps=2.29
+xmp2 vg2 pref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 m=27 mult=27 ad=0.29 as=0.29 pd=2.29 ps=2.29
 xmpc vcr pref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 m=20 mult=20 ad=0.29 as=0.29 pd=2.29 ps=2.29
 * the m2 replica's current plus the 50 uA that the ladder takes from the trim replica
-xmpt itop pref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 m=43 mult=43 ad=0.29 as=0.29 pd=2.29 ps=2.29
+xmpt itop pref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 m=48 mult=48 ad=0.29 as=0.29 pd=2.29 ps=2.29
 xmpw na pref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 m=5 mult=5 ad=0.29 as=0.29 pd=2.29 ps=2.29
 
 * m1 replica referred to rf_in, so the choke's dc resistance drops out of m1's current
@@ -58,7 +59,7 @@ xmprej pre_b pre vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4
 * their cascode also sit on g2 as a diode, fed twice the replica current; both switches
 * are at the rails, where they see full gate drive
 xmpsw psw pre_b vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=4 mult=4 ad=0.725 as=0.725 pd=5.29 ps=5.29
-xmpp g2 pref psw vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 m=44 mult=44 ad=0.29 as=0.29 pd=2.29 ps=2.29
+xmpp g2 pref psw vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 m=54 mult=54 ad=0.29 as=0.29 pd=2.29 ps=2.29
 xm2pc g2 vcr c2p vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=4 mult=4 ad=0.29 as=0.29 pd=2.29 ps=2.29
 xm2p c2p g2 s2p vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=4 mult=4 ad=0.29 as=0.29 pd=2.29 ps=2.29
 xm2ps s2p pre vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=2 mult=2 ad=0.58 as=0.58 pd=4.29 ps=4.29

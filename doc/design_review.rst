@@ -221,7 +221,7 @@ The fourth review extracted the drawn core with the resistance of its wiring, re
 Review of the core held with wire resistance
 --------------------------------------------
 
-The fifth review timed a clean CI run, compared the extracted core with its parallel fingers merged against Magic's netlist, read the netlists against the drawn fingers, ran the core extracted with resistance at crossings of process with the other resistor corner, and ran whole-circuit two-tone tests with M3 switched off. The rows below give what has been done for each finding so far; a finding marked open has no fix or run in the project yet.
+The fifth review timed a clean CI run, compared the extracted core with its parallel fingers merged against Magic's netlist, read the netlists against the drawn fingers, ran the core extracted with resistance at crossings of process with the other resistor corner, and ran whole-circuit two-tone tests with M3 switched off. The rows below give what has been done for each finding; RV20 stays open with RV12.
 
 .. list-table::
    :header-rows: 1
@@ -240,13 +240,13 @@ The fifth review timed a clean CI run, compared the extracted core with its para
    * - RV18
      - The schematic cells write multi-finger devices with their whole width, and the kit scales its corner shift of threshold with it, so the schematic core is another circuit than the drawn one at ss and ff, and the trim replica sits up to 1.3 trim steps off the device that it copies.
      - high
-     - Open.
-     - none yet
+     - Every multi-finger device in circuits/ is written as its drawn finger, w = finger width with m and mult equal to the count and the junction areas and perimeters of one finger, and every replica in the finger of the device that it copies: the M2 replicas and the cascode reference in 2 um fingers, the trim cell's M2 replica as two 2 um fingers, the reference diode of the tails in their 4 um finger at 0.65 um, and the PMOS mirror in 2 um fingers. The records ``make gm3``, ``make twotone`` and ``make model-codes`` run on the extracted core by default, and ``make noise-gate`` and ``make noise-breakdown`` say why they stay on the schematic (their groups and gate resistors are named by the schematic's devices). Every ngspice run outside signoff uses the init of the signoff run it belongs to (scripts/model_bench.py copies it into each folder, because ngspice reads a .spiceinit in its working folder first).
+     - The ac bench of every corner on the schematics before and after, in the design failures; LVS of the core in signoff/kisbal_core.toml; tests/test_model_bench.py (the init copied under signoff, signoff's lines outside it, a missing init fails, the folder's init read first). The rewrite moved the saturation margin at ss_hot to 0.088 V on both the schematic and the extraction, which the tails' new size restored (RV19).
    * - RV19
      - With wire resistance the noise figure fails at crossings of slow transistors with low resistors (5.99 dB at ss, 1.62 V, 105 C).
      - high
-     - Open.
-     - none yet
+     - signoff/kisbal_core_rc.toml runs the eight crossings as corners of its own. M2 carries 23% more current (its replica fed by 27 fingers of the PMOS mirror), R2 has 11 units for the balance, and the tails have 21 fingers for the headroom at ss_hot; the core was drawn again with M2 and MC in five rows. doc/noise_budget.rst gives the budget at the worst crossing contributor by contributor (``make noise-budget``). Three recorded attempts (signoff/records/rc_noise_figure: more current in M2, the wiring of RF_IN and G2, the followers AC-coupled with larger loads) leave the two crossings of slow transistors with low resistors at 105 C over the limit, so the row carries out_of_reach and stands on the pending list with its figures.
+     - signoff/kisbal_core_rc.toml at 13 corners in CI: every row holds at every corner but the noise figure at ss_rlow_hot_lv (5.92 dB) and ss_rlow_hot_hv (5.62 dB); the worst of the other corners is 5.27 dB at ff_hot. ``make noise-budget``; the attempts' records.
    * - RV20
      - On the drawn core M3 still lowers the whole-circuit IIP3 at every corner (RV12).
      - high
@@ -255,8 +255,8 @@ The fifth review timed a clean CI run, compared the extracted core with its para
    * - RV21
      - The standby bench lets EN fall before READY in the run that switches the reference off, so power-down after a whole wake-up is never simulated.
      - medium
-     - Open.
-     - none yet
+     - EN falls at 1000 ns, about 155 ns after READY, and the transient runs to 2.25 us with the same window for the power-down current. The bench prints the time from READY rising to EN falling, which fails to measure when READY never rises, and an own row holds it to at least 100 ns.
+     - the standby rows with the reference off at every corner in CI (154.8 to 156.1 ns from READY to EN falling, at most 3.13 uA, no floating net)
    * - RV22
      - ``make signoff`` stopped at the first failing configuration, so a run that failed signoff/kisbal.toml judged neither core configuration.
      - medium
@@ -265,5 +265,5 @@ The fifth review timed a clean CI run, compared the extracted core with its para
    * - RV23
      - The model fault stays a listed miss, while the own row iip3_margin (0 dBm at every corner) is crossed by slips already recorded.
      - medium
-     - Open.
-     - none yet
+     - tests/faults/rb3_on_ladder_top.patch takes RB3 from the top of the trim ladder, so G3 sits 13 ladder steps above code 0 whatever the code and M3 runs strongly on. The model's fit still stands, and iip3_margin falls to -8.46 dBm at ss_cold. The VG1-clamp case stays as its listed miss.
+     - the fault check of signoff/kisbal.toml in CI

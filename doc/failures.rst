@@ -192,3 +192,71 @@ CI time with one transistor per drawn finger
 --------------------------------------------
 
 Once the core was simulated from its extraction in signoff/kisbal.toml, a clean CI run took up to 77 minutes against its aim of 30, since Magic writes one MOS per drawn finger (746 in the core) and every transient of the macro carried them: the spec check of signoff/kisbal.toml alone took 51 and 55 minutes in two clean runs, and the run that failed first judged neither core configuration. ``make layout`` now also writes the extraction with each set of identical parallel fingers as one instance of the finger (29 instances), which signoff/kisbal.toml simulates, and ``make signoff`` runs every configuration before it fails. The next clean run took 19.8 minutes with all three configurations judged.
+
+Schematic devices unlike their drawn fingers
+--------------------------------------------
+
+The kit's nfet_01v8 scales its corner shift of threshold with the whole width of a device, so a schematic device written as w=400 nf=200 is not its 200 drawn fingers at ss and ff, and the bias replicas sat up to 1.3 trim steps off the devices that they copy. Every multi-finger device in circuits/ is now written as its drawn finger with m and mult equal to the count, and each replica uses the finger of the device it copies (the trim cell's M2 replica in two 2 um fingers). The PMOS mirror of the bias cell is written in 2 um fingers, which keeps every ratio of the earlier widths. The ac bench of signoff/kisbal.toml on the schematics (``signoff sim ... ac --schematic --samples 0``, every corner, choke of 19.6 ohm) before and after:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gain (dB)
+     - S11 (dB)
+     - Gain imbalance (dB)
+     - Phase imbalance (deg)
+     - Saturation margin (V)
+   * - tt
+     - 18.45 / 18.56
+     - -9.67 / -9.66
+     - 0.42 / 0.37
+     - 3.30 / 3.29
+     - 0.275 / 0.279
+   * - ss_cold
+     - 19.82 / 19.83
+     - -9.45 / -9.47
+     - 0.71 / 0.48
+     - 3.14 / 3.15
+     - 0.164 / 0.171
+   * - ss_hot
+     - 18.08 / 18.14
+     - -9.70 / -9.69
+     - 0.88 / 0.69
+     - 3.84 / 3.99
+     - 0.080 / 0.088
+   * - ff_cold
+     - 18.39 / 18.67
+     - -9.43 / -9.36
+     - 0.50 / 0.26
+     - 3.70 / 3.64
+     - 0.280 / 0.276
+   * - ff_hot
+     - 16.58 / 16.85
+     - -9.73 / -9.71
+     - 0.43 / 0.66
+     - 3.45 / 3.40
+     - 0.267 / 0.264
+
+The schematic then agrees with the extracted core: both read 0.088 V of saturation margin at ss_hot (the tail of OUTN), where the extraction had read 0.115 V with the earlier bias cell. The reference diode of the tails had been written as w=8 nf=2, which the kit shifts like one wide device, so at ss it set the drawn tails below their 15:1 ratio. On the same tree the model bench read an IIP3 of -0.40 dBm at ss_hot against the own margin row of 0 dBm, because the trim replica in 2 um fingers sits about 10 mV higher than the single 4 um finger did and M3 is more strongly on at code 0. The tails now have 21 fingers at 10.5:1 (1.05 mA), which gives 0.109 V of margin at ss_hot, and M2 runs 23% more current, which gives the model 0.08 dBm there (below).
+
+Noise figure over 5.5 dB at the crossings with wire resistance
+--------------------------------------------------------------
+
+Extracted with wire resistance at code 0, the core read 6.07 dB at ss, 1.62 V, 105 C with low resistors and 5.79 dB at the same corner at 1.98 V, against the limit of 5.5 dB (the noise bench of signoff/kisbal_core_rc.toml). The circuit's own output noise at the first of these came 35% from M2, 15% from R1, 14% from the follower tails, 15% from the followers, 7% from the wiring and 6% from R2. With capacitance only the same corner read 5.61 dB, and shorting the wires of one net at a time gave back 0.075 dB (VSS), 0.067 (G2), 0.055 (RF_IN), 0.041 (VDD), 0.035 (DN), 0.033 (OUTP and OUTN), 0.032 (DP), 0.026 (VBF) and 0.025 dB (the follower drains). Three attempts were recorded at that corner, each with the core drawn again and extracted with resistance:
+
+1. More current in M2 (its replica fed 27 fingers of the PMOS mirror instead of 22, 23% more), R2 of 11 units for the balance, the tails at 24 fingers for the headroom and Cc2 of 9 units: 5.83 dB at 1.62 V and 5.54 dB at 1.98 V, 5.21 and 5.12 dB at ff_hot and ss_hot. S11 then read -7.37 dB and the phase imbalance 11.4 degrees at ss_hot, and the saturation margin 0.1006 V.
+2. The wiring of RF_IN and G2: the met4 bands that join the top plates of the MIM array 1.6 um tall instead of 0.6 um, the spine on the left of the array 4.6 um wide, and the G2 ties over the rows 2.0 um wide: 5.82 dB, 0.016 dB better. Most of the wiring noise is spread over many short segments.
+3. The followers AC-coupled from the drains through 1 pF, their gates biased at three quarters of VDD, which frees the headroom of the tails, and R1 and R2 raised to 3 and 7 units: on the schematic 5.24 dB against 5.18 dB for the first attempt. The output impedance of a follower at 1 GHz grows with the impedance at its gate, so the tails' noise grew with the gain and the followers and tails kept their share.
+
+On the schematic, wider followers (108 and 144 fingers), narrower ones (36), tails of 1.3 um at twice the width, M2 at 0.18 um and 30% more tail current each read the same or worse at that corner. The core now has the current of the first attempt with 21 tail fingers and Cc2 of 7 units, which keeps S11 and the saturation margin. The crossings at 105 C with low resistors stay over the limit and are on the pending list with their figures.
+
+Phase imbalance of R2 with eleven units
+---------------------------------------
+
+With M2 at 23% more current, R2 of 11 units (71 ohm) restores the gain balance, but it moves the pole at DN above the one at DP. The extracted core then read 11.5 degrees of phase imbalance at ss_hot against 3.1 degrees with 9 units, most of it at 2.4 GHz. A capacitor at DN would bring it back (120 fF gave 6.2 degrees) at the cost of 0.3 dB of gain balance at the top of the band, which the mismatch rows at the slow corners can't spare, so the core keeps 11 units and the phase imbalance stays within its limit of 15 degrees.
+
+Followers overlapping the resistor row
+--------------------------------------
+
+With R2 at 11 units or the cascode rows at five, the row of load resistors reached past the left edge of the follower column, and Magic joined OUTP to VDD and VSS. The follower columns now start after the end of the resistor row. The extra row of M2 and MC narrowed the MC run below the width of M3, so the DN, CX and VCAS ties are kept over the MC run, and M3's row moved up by 0.125 um to keep its VSS pad 0.4 um from the G2 strap on met3.

@@ -12,10 +12,10 @@ M3_FINGERS = 52
 MC_FINGERS = 200
 FOLLOWER_FINGERS = 72
 SWITCH_FINGERS = 12
-TAIL_FINGERS = 30
+TAIL_FINGERS = 21
 TAIL_ROWS = 3
 R1_UNITS = 4
-R2_UNITS = 9
+R2_UNITS = 11
 CC2_UNITS = 7
 CC3_UNITS = 3
 
@@ -34,9 +34,9 @@ MIM_SIDE = 20.785
 OUT_TIES = (7.0, 12.0)
 DRAIN_TIES = (13.5, 17.0)
 
-# m2 and mc in four rows of 2 um fingers, which quarter m2's gate resistance against two rows of 4 um;
-# met2 straps bottom to top: vss, cx, dn
-CASCODE_ROWS = 4
+# m2 and mc in five rows of 2 um fingers: 2 um fingers quarter m2's gate resistance against 4 um,
+# and five rows keep each cx strap within its current at 105 c; met2 straps bottom to top: vss, cx, dn
+CASCODE_ROWS = 5
 CASCODE_W = 2.0
 CASCODE_STRAPS = (0.3, 0.6, 0.3)
 
@@ -68,7 +68,7 @@ DERATE_105C = 0.5
 # highest dc currents at ff_cold and ff_hot (ac bench operating point), about 10% added, in mA:
 # the r1 branch runs vdd, r1, m1c, m1 to rf_in; the r2 branch vdd, r2, mc, m2 and m3 at the top
 # trim code to vss (m2 and m3 alone at the top code); each follower vdd, its switch, the follower and its tail to vss
-CURRENTS_MA = {"r1": 2.3, "r2": 7.0, "m2": 6.4, "m3": 0.6, "follower": 2.0, "vdd": 13.3, "vss": 11.0}
+CURRENTS_MA = {"r1": 2.3, "r2": 8.6, "m2": 7.9, "m3": 0.6, "follower": 2.0, "vdd": 14.4, "vss": 12.0}
 
 GRID = 0.005
 SD = 0.29
@@ -416,8 +416,8 @@ def mim(sketch, x, y):
     for centre in mim_columns(x):
         strip = sketch.rect("met4", Box(centre - 0.165, inner.y1, centre + 0.165, inner.y2))
         sketch.cuts("via3", strip, 0.2, 0.2, 0.065)
-    return [sketch.rect("met4", Box(inner.x1, inner.y1, inner.x2, inner.y1 + 0.6)),
-            sketch.rect("met4", Box(inner.x1, inner.y2 - 0.6, inner.x2, inner.y2))]
+    return [sketch.rect("met4", Box(inner.x1, inner.y1, inner.x2, inner.y1 + 1.6)),
+            sketch.rect("met4", Box(inner.x1, inner.y2 - 1.6, inner.x2, inner.y2))]
 
 
 def mim_array(sketch, x, y):
@@ -447,7 +447,7 @@ def mim_array(sketch, x, y):
         if (r, c + 1) in nets:
             for band, next_band in zip(bands[(r, c)], bands[(r, c + 1)]):
                 sketch.rect("met4", band.joined(next_band))
-    spine = Box(x + 0.2, y + 0.2, mim_columns(x)[1] + 0.165, y + pitch + MIM_SIDE - 0.2)
+    spine = Box(x + 0.2, y + 0.2, mim_columns(x)[2] + 0.165, y + pitch + MIM_SIDE - 0.2)
     between = Box(x + (first + 1) * pitch - 1.615, y + pitch, x + (first + 1) * pitch, y + pitch + MIM_SIDE)
     return plates, spine, between
 
@@ -594,7 +594,7 @@ def core(sketch):
     cascode = chain((m2_runs[0], "g2", "vss", "cx"), (mc_run, "vcas", "cx", "dn"), (m2_runs[1], "g2", "cx", "vss"),
                     dummies=True)
     m1_x = 1.5
-    y3 = top + 2.275
+    y3 = top + 2.4
     y_a = y3 + 6.2
     cascode_pitch = CASCODE_W + 1.9
     m1, m1c, md1, input_ties = input_pair(sketch, m1_x, y_a, y3 + 2.5)
@@ -637,13 +637,13 @@ def core(sketch):
     order = [0] + interdigitated(R1_UNITS, R2_UNITS) + [0]
     res_pitch = RES_W + 1.0
     channel = max(strip.y2 for strip in strips + inputs) + 0.5
-    y_r = channel + 4.1
+    y_r = channel + 4.5
     heads = [resistor(sketch, m1_x + k * res_pitch, y_r) for k in range(len(order))]
     resistor_implants(sketch, Box(m1_x, y_r, m1_x + len(order) * res_pitch - 1.0, y_r + 2 * RES_HEAD + RES_L))
     gaps = [m1_x + k * res_pitch - 0.5 for k in range(1, len(order))]
 
     # followers on the right
-    x_p = right + 2.4
+    x_p = max(right + 2.4, m1_x + len(order) * res_pitch + 1.4)
     sides = {"p": follower(sketch, x_p, y3, "dp", "outp", "fdp")}
     sides["n"] = follower(sketch, sides["p"]["right"] + 5.1, y3, "dn", "outn", "fdn")
 
@@ -651,9 +651,9 @@ def core(sketch):
     # reaches its line on met1
     far = max(x for x, _ in sides["n"]["gate"]) + 1.0
     bus = {"dp": sketch.rect("met4", Box(m1_x, channel, far, channel + 1.2)),
-           "dn": sketch.rect("met4", Box(m1_x, channel + 1.6, far, channel + 3.8))}
+           "dn": sketch.rect("met4", Box(m1_x, channel + 1.6, far, channel + 4.2))}
     sketch.carry("r1", "met4", 1.2)
-    sketch.carry("r2", "met4", 2.2)
+    sketch.carry("r2", "met4", 2.6)
     for unit, (lower, upper) in zip(order, heads):
         if unit:
             line = bus["dp" if unit == 1 else "dn"]
@@ -689,7 +689,9 @@ def core(sketch):
 
     # m1 and m1c: rf_in on met4 down to the top plates, dp up to its bus
     strap = m1.straps["rf_in"]
-    sketch.rect("met4", Box(spine.x1, spine.y1, spine.x2, strap.y2))
+    link = Box(spine.x1, spine.y1, mim_columns(0.2)[1] + 0.165, strap.y2)
+    sketch.rect("met4", spine)
+    sketch.rect("met4", link)
     dp_x = [x for x in gaps if x < m1c.x2 - 0.6]
     for x in dp_x:
         span = riser(sketch, "r1", len(dp_x), x, m1c.straps["dp"].y1, bus["dp"].y2, [m1c.straps["dp"]], 1.0)
@@ -706,10 +708,10 @@ def core(sketch):
     for plate in upper:
         if plate.x1 < g2.x2 - 1.0:
             sketch.rect("met3", Box(plate.x1, top - 0.5, min(plate.x2, g2.x2), g2.y1))
-    doubled = sketch.rect("met4", Box(spine.x2 + 0.5, g2.y1, g2.x2, g2.y2))
+    doubled = sketch.rect("met4", Box(link.x2 + 0.5, g2.y1, g2.x2, g2.y2))
     up(sketch, doubled)
     for x in g2_ties:
-        vertical(sketch, x, g2.y1, max(b.y2 for b in g2_bars), g2_bars, width=1.2)
+        vertical(sketch, x, g2.y1, max(b.y2 for b in g2_bars), g2_bars, width=2.0)
 
     # g3: a met2 riser from the plate between two cc3 units to the m3 bar
     g3_bar = m3.bars[0][1]
@@ -718,7 +720,8 @@ def core(sketch):
     sketch.cuts("via2", Box(g3.x1, g3.y1, g3.x2, between.y2), 0.2, 0.2, 0.085)
 
     # cx, dn and vcas ties over the mc run; dn rises in the gaps between resistors
-    dn_x = [x for x in gaps if m3.x1 + 1.0 < x < m3.x2 - 1.0]
+    mc_x1, mc_x2 = rows_x + (1 + m2_runs[0]) * pitch, rows_x + (1 + m2_runs[0] + mc_run) * pitch
+    dn_x = [x for x in gaps if max(m3.x1, mc_x1) + 1.0 < x < min(m3.x2, mc_x2) - 1.0]
     cx_x = [(a + b) / 2 for a, b in zip(dn_x, dn_x[1:])]
     vcas_x, cx_x = cx_x[1::2], cx_x[0::2]
     dn_straps = [row.straps["dn"] for row in rows]
@@ -755,7 +758,7 @@ def core(sketch):
     # equal shares, and the port sits among them, so m2's replica sees m2's source potential
     runs = [(rows_x + pitch, rows_x + (1 + m2_runs[0]) * pitch + SD),
             (rows_x + (1 + m2_runs[0] + mc_run) * pitch, rows_x + rows_width - pitch)]
-    blocked = [(x - 0.6, x + 0.6) for x in g2_ties]
+    blocked = [(x - 1.0, x + 1.0) for x in g2_ties]
     pads = []
     for row in rows:
         for low, high in runs:
@@ -773,7 +776,8 @@ def core(sketch):
     resistors = Box(m1_x, vdd_strap.y1, m1_x + len(order) * res_pitch - 1.0, vdd_strap.y2)
 
     # substrate ring; every vss tap must reach it by metal, so a strip runs below the rows from side to side
-    ring = tap_ring(sketch, Box(0, 0, sides["n"]["right"], vdd_strap.y2).grown(1.2))
+    edge = max([sides["n"]["right"]] + [p.x2 for p in plates["g2"] + plates["g3"]])
+    ring = tap_ring(sketch, Box(0, 0, edge, vdd_strap.y2).grown(1.2))
     tap_strip(sketch, Box(ring[2].x2, strips[0].y1, ring[3].x1, strips[0].y2))
 
     # ports

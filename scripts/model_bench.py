@@ -40,7 +40,7 @@ AC_MARKS = ("code", "outp_active", "outn_active", "drop_final", "source_noise")
 AC_COLUMNS = ("src", "rfin", "outp", "outn")
 TWOTONE_MARKS = ("freq1", "freq2", "level", "window_start", "window_stop")
 SETTINGS = ("code", "dcr")
-SPICEINIT = "set ngbehavior=hsa\n"
+SPICEINIT = ("set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa")
 INCLUDE = re.compile(r"^\.include\s+(?P<path>\S+)\s*$", re.IGNORECASE)
 
 
@@ -261,8 +261,22 @@ def run_together(runs):
         raise ModelError("; ".join(failures))
 
 
+def spice_init():
+    """The ngspice init of the signoff run, or the same lines when the bench runs outside signoff."""
+    given = os.environ.get("SPICE_USERINIT_DIR")
+    if not given:
+        return "\n".join([*SPICEINIT, f"setcs sourcepath = ( $sourcepath '{ROOT}' )"]) + "\n"
+    path = Path(given) / ".spiceinit"
+    try:
+        return path.read_text()
+    except OSError:
+        raise ModelError(f"SPICE_USERINIT_DIR is set, but {path} can't be read") from None
+
+
 def spice(folder, name, header, netlist, settings):
-    (folder / ".spiceinit").write_text(SPICEINIT)
+    # ngspice reads a .spiceinit in its working folder ahead of SPICE_USERINIT_DIR, so each folder
+    # gets a copy of the run's own init
+    (folder / ".spiceinit").write_text(spice_init())
     (folder / f"{name}.sp").write_text(deck(ROOT / "benches" / f"{name}.sp", header, netlist, settings))
     return ["ngspice", "-b", f"{name}.sp"], folder, f"{name}.log"
 

@@ -1,5 +1,7 @@
 import math
+import os
 import shutil
+import subprocess
 import sys
 import time
 from pathlib import Path
@@ -374,6 +376,50 @@ def test_garbled_setting_fails(monkeypatch, text):
     monkeypatch.setenv("SIGNOFF_DCR", text)
     with pytest.raises(model_bench.ModelError, match=f"SIGNOFF_DCR={text} is not a number"):
         model_bench.setting("dcr")
+
+
+# ngspice init
+
+SIGNOFF_INIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa",
+                f"setcs sourcepath = ( $sourcepath '{ROOT}' )"]
+
+
+def test_init_outside_signoff_has_the_lines_of_signoff(tmp_path, monkeypatch):
+    monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
+    model_bench.spice(tmp_path, "model_ac", "/run/header.spice", "/run/cells.spice", {"code": 5})
+    assert (tmp_path / ".spiceinit").read_text().splitlines() == SIGNOFF_INIT
+
+
+def test_init_under_signoff_is_the_run_init(tmp_path, monkeypatch):
+    given = tmp_path / "spice"
+    given.mkdir()
+    (given / ".spiceinit").write_text("set num_threads=1\nset numdgt=10\nset ngbehavior=hsa\nset own_line\n")
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(given))
+    work = tmp_path / "work"
+    work.mkdir()
+    model_bench.spice(work, "model_ac", "/run/header.spice", "/run/cells.spice", {"code": 5})
+    assert (work / ".spiceinit").read_text() == (given / ".spiceinit").read_text()
+
+
+def test_init_missing_under_signoff_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path / "spice"))
+    with pytest.raises(model_bench.ModelError, match="can't be read"):
+        model_bench.spice(tmp_path, "model_ac", "/run/header.spice", "/run/cells.spice", {"code": 5})
+    assert not (tmp_path / "model_ac.sp").exists()
+
+
+def test_ngspice_reads_the_folder_init_ahead_of_the_user_init(tmp_path):
+    # the reason each folder gets a copy of the run's init
+    given = tmp_path / "spice"
+    work = tmp_path / "work"
+    given.mkdir()
+    work.mkdir()
+    (given / ".spiceinit").write_text("set numdgt=7\n")
+    (work / ".spiceinit").write_text("\n".join(SIGNOFF_INIT) + "\n")
+    (work / "init.sp").write_text("init\n.control\necho numdgt=$numdgt ngbehavior=$ngbehavior\n.endc\n.end\n")
+    result = subprocess.run(["ngspice", "-b", "init.sp"], cwd=work, capture_output=True, text=True, timeout=60,
+                            env={**os.environ, "SPICE_USERINIT_DIR": str(given)})
+    assert "numdgt=10 ngbehavior=hsa" in result.stdout
 
 
 # the model in Icarus, from a fit with known answers

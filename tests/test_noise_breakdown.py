@@ -59,3 +59,51 @@ def test_missing_file_fails(tmp_path):
 def test_bad_rule_fails(capsys):
     code, out, err = run_main(breakdown.main, [str(CASE), "--group", "M2"], capsys)
     assert code != 0 and "LABEL=PATTERN" in err
+
+
+EXTRACTED = ROOT / "tests" / "cases" / "noise_breakdown" / "extracted"
+EXTRACTED_GROUPS = ["--netlist", str(EXTRACTED.with_suffix(".spice")), "--group", "M2=nfet d=\\S+ g=g2 ",
+                    "--group", "MC=nfet d=\\S+ g=vcas ", "--group", "R2=res vdd dn", "--group", "g2 wiring=wire g2",
+                    "--group", "vss wiring=wire vss"]
+
+
+def test_extracted_devices_are_named_by_their_nets(capsys):
+    # 16, 1, 4 + 1 (body and head), 1 and 1 (nV)^2 of 24
+    code, out, err = run_main(breakdown.main, [str(EXTRACTED.with_suffix(".txt"))] + EXTRACTED_GROUPS, capsys)
+    assert code == 0, err
+    figures = parse_figures(out)
+    assert figures["M2"] == pytest.approx(66.7, abs=0.05)
+    assert figures["MC"] == pytest.approx(4.2, abs=0.05)
+    assert figures["R2"] == pytest.approx(20.8, abs=0.05)
+    assert figures["g2 wiring"] == pytest.approx(4.2, abs=0.05)
+    assert figures["vss wiring"] == pytest.approx(4.2, abs=0.05)
+    assert "other" not in figures
+
+
+def test_drain_and_gate_are_not_swapped():
+    names = breakdown.describe(EXTRACTED.with_suffix(".spice"), "kisbal_core", "xcore.")
+    assert names["xcore.x0"] == "nfet d=cx g=g2 s=vss"
+    assert names["xcore.x1"] == "nfet d=dn g=vcas s=cx"
+    assert names["xcore.rw1"] == "wire vss"
+
+
+def test_missing_subckt_fails():
+    with pytest.raises(breakdown.BreakdownError, match="no subcircuit kisbal_bias"):
+        breakdown.describe(EXTRACTED.with_suffix(".spice"), "kisbal_bias", "")
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(breakdown.BreakdownError, match="no such file"):
+        breakdown.describe(tmp_path / "none.spice", "kisbal_core", "")
+
+
+def test_parts_of_f_minus_1_add_up(capsys):
+    # 6.0206 dB is F = 4, so F - 1 = 3 splits as 2, 0.125, 0.625, 0.125 and 0.125
+    code, out, err = run_main(breakdown.main, [str(EXTRACTED.with_suffix(".txt")), "--nf-db", "6.0206"]
+                              + EXTRACTED_GROUPS, capsys)
+    assert code == 0, err
+    parts = out.split("by group:")[1]
+    figures = parse_figures(parts)
+    assert figures["M2"] == pytest.approx(2.0, abs=0.001)
+    assert figures["R2"] == pytest.approx(0.625, abs=0.001)
+    assert sum(figures.values()) == pytest.approx(3.0, abs=0.002)
