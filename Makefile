@@ -76,7 +76,7 @@ signoff: seq layout
 # datasheet curves from the last full sign-off run
 plots:
 	$(PYTHON) scripts/plot_ac.py build/signoff/kisbal/spec/ac doc/plots/ac_corners.png \
-		--label "ac bench, extracted core, signoff run of .ci/run on 2026-12-23"
+		--label "ac bench, extracted core, signoff run of .ci/run on 2026-12-24"
 
 clean:
 	rm -rf build

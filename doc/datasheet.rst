@@ -19,7 +19,7 @@ Pins
      - 50 ohm input; needs a DC path to VSS through a board choke (25 nH with a Q of 8 at 1 GHz in every bench)
    * - OUTP, OUTN
      - analog out
-     - 0.40 to 0.91 V common mode when enabled (table below), near VSS in power-down
+     - 0.40 to 0.94 V common mode when enabled (table below), near VSS in power-down
      - in phase and in antiphase with RF_IN; each is specified into 2 kohm in parallel with 200 fF
    * - IREF
      - analog in
@@ -49,7 +49,7 @@ Pins
 Output levels
 -------------
 
-The outputs sit at the source of the followers, so their common mode follows VDD and the threshold of the followers. The table gives the operating point of the ac bench in the sign-off run named under results per corner (core extracted for capacitance, trim code 0). The offset is OUTP minus OUTN with no signal. It is the difference between the drops on R2 and R1 (0.477 and 0.391 V at tt in the same operating point). Across the 20 mismatch samples at tt in the same run the offset spread from -37.8 to 177.2 mV.
+The outputs sit at the source of the followers, so their common mode follows VDD and the threshold of the followers. The table gives the operating point of the ac bench in the sign-off run named under results per corner (core extracted for capacitance, trim code 0). The offset is OUTP minus OUTN with no signal. It is the difference between the drops on R2 and R1 (0.485 and 0.386 V at tt in the same operating point). Across the 20 mismatch samples at tt in the same run the offset spread from 5.5 to 152.2 mV.
 
 .. list-table::
    :header-rows: 1
@@ -60,32 +60,32 @@ The outputs sit at the source of the followers, so their common mode follows VDD
      - Common mode (V)
      - Offset (mV)
    * - tt
-     - 0.686
-     - 0.605
-     - 0.645
-     - 81.0
+     - 0.708
+     - 0.616
+     - 0.662
+     - 92.7
    * - ss_cold
-     - 0.423
-     - 0.375
-     - 0.399
-     - 48.0
+     - 0.442
+     - 0.358
+     - 0.400
+     - 84.5
    * - ss_hot
-     - 0.457
-     - 0.382
-     - 0.419
-     - 75.5
+     - 0.481
+     - 0.376
+     - 0.428
+     - 105.3
    * - ff_cold
-     - 0.917
-     - 0.838
-     - 0.877
-     - 78.7
+     - 0.938
+     - 0.864
+     - 0.901
+     - 73.7
    * - ff_hot
-     - 0.955
-     - 0.858
-     - 0.907
-     - 97.0
+     - 0.981
+     - 0.889
+     - 0.935
+     - 91.3
 
-In power-down the drain switches open and the follower tails pull both outputs to VSS (at most 0.5 uV in the wake-up runs of the model bench in the same sign-off run). A PMOS device on PD_B pulls IREF, and with it the tail bias VBF, to VDD, so the tails stay on and the bias nodes stay at a rail also when the reference source is switched off while EN is low.
+In power-down the drain switches open and the follower tails pull both outputs to VSS (at most 0.7 uV in the wake-up runs of the model bench in the same sign-off run). A PMOS device on PD_B pulls IREF, and with it the tail bias VBF, to VDD, so the tails stay on and the bias nodes stay at a rail also when the reference source is switched off while EN is low.
 
 Power-up and wake-up
 --------------------
@@ -110,14 +110,44 @@ The settle phase is 12 cycles long because G2 leaves the precharge up to 12 mV f
 
 .. image:: plots/wake_up.png
 
-EN, READY and the drops on R1 and R2 against their settled values at tt, from the function bench on the core extracted for capacitance (``make wake-up``, with the flow netlist of the sequencer). The drops overshoot after the precharge and are within 2% of their settled values from 491.5 ns (R1) and 534.8 ns (R2). EN rises at 251.5 ns and READY at 844.8 ns. This record was run on the circuit before the follower tails, M2's fingers and R2 changed and was not run again. In the function bench of the sign-off run the drops at tt settle within 2% from 488.6 ns (R1) and 571.0 ns (R2), with EN rising at 251.5 ns and READY at 844.8 ns.
+EN, READY and the drops on R1 and R2 against their settled values at tt, from the function bench on the core extracted for capacitance (``make wake-up`` on 2026-12-24, present circuit, with the flow netlist of the sequencer). The drops overshoot after the precharge and are within 2% of their settled values from 492.3 ns (R1) and 575.2 ns (R2). EN rises at 251.5 ns and READY at 844.8 ns. The function bench of the sign-off run read the same times at tt.
 
 The register-transfer description of the sequencer resets its registers on the falling edge of EN. If CLK is stopped through the whole supply ramp and starts only when EN rises, a simulation of that description keeps its registers unknown until EN next falls, while the kit's flip-flops of the drawn netlist reset on the level of EN. The logic bench runs the ramp with CLK running, which is also how the function bench powers up.
 
 Trim code
 ---------
 
-The code selects one of eight taps of a resistor ladder that hangs from a replica of the common-source gate voltage and carries a current proportional to absolute temperature. One step is about 17 mV at 27 C. The code is 0 at every corner, because the transistor two-tone test of the whole analog macro gave the highest IIP3 there at all five corners (table below, run on the circuit before the follower tails, M2's fingers and R2 changed). The sweep has not been run again on the present circuit. The rows iip3 and iip3_low_dcr of the sign-off run show that code 0 meets the IIP3 limit at every corner with the choke of 19.6 ohm at DC and with a choke of 1 ohm. The benches take the code from one table in benches/board.spice, which allows a code per corner.
+The code selects one of eight taps of a resistor ladder that hangs from a replica of the common-source gate voltage and carries a current proportional to absolute temperature. One step is about 17 mV at 27 C. The code is 0 at every corner. The benches take the code from one table in benches/board.spice, which allows a code per corner. IIP3 at that code, from the model bench of the sign-off run named under results per corner (core extracted for capacitance):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - IIP3, choke of 19.6 ohm at DC (dBm)
+     - IIP3, choke of 1 ohm at DC (dBm)
+   * - tt
+     - 0
+     - 5.43
+     - 5.02
+   * - ss_cold
+     - 0
+     - 2.12
+     - 1.76
+   * - ss_hot
+     - 0
+     - 0.08
+     - -0.16
+   * - ff_cold
+     - 0
+     - 6.88
+     - 7.92
+   * - ff_hot
+     - 0
+     - 8.02
+     - 7.47
+
+Code 0 was chosen because the transistor two-tone sweep of the whole analog macro (``make twotone``) gave the highest IIP3 there at all five corners on an earlier circuit (under linearity). That sweep and ``make model-codes`` were not run again on the present circuit. ``make gm3`` was run again on the present circuit (under linearity).
 
 Linearity
 ---------
@@ -134,75 +164,75 @@ IIP3 is judged on the real-number model at each corner's trim code. The model be
      - ff_cold
      - ff_hot
    * - IIP3, model (dBm)
-     - 6.46
-     - 3.27
-     - 0.70
-     - 6.39
-     - 7.94
+     - 5.43
+     - 2.12
+     - 0.08
+     - 6.88
+     - 8.02
    * - IIP3, model, choke of 1 ohm (dBm)
-     - 6.71
-     - 3.00
-     - 0.33
-     - 8.57
-     - 8.88
+     - 5.02
+     - 1.76
+     - -0.16
+     - 7.92
+     - 7.47
    * - IIP3 at -30 dBm, transistors (dBm)
-     - 6.44
-     - 3.25
-     - 0.68
-     - 6.37
-     - 7.93
+     - 5.41
+     - 2.11
+     - 0.05
+     - 6.86
+     - 8.01
    * - IIP3 at -35 dBm, transistors (dBm)
-     - 6.56
-     - 3.40
-     - 0.90
-     - 6.34
-     - 8.03
+     - 5.18
+     - 2.28
+     - 0.16
+     - 6.86
+     - 8.13
    * - IM3 slope from -35 to -30 dBm, transistors
+     - 2.91
+     - 3.07
      - 3.05
-     - 3.06
-     - 3.09
-     - 2.99
-     - 3.04
+     - 3.00
+     - 3.05
    * - IM3 slope from -40 to -30 dBm, model
      - 3.00
      - 3.00
-     - 3.00
+     - 3.01
      - 3.00
      - 3.00
    * - Gain at 1 GHz, transistors (dB)
-     - 18.68
-     - 19.96
-     - 18.69
-     - 18.70
-     - 17.04
+     - 18.39
+     - 19.89
+     - 18.48
+     - 18.32
+     - 16.66
    * - Gain at 1 GHz, model against transistors (dB)
+     - 0.014
+     - 0.021
+     - 0.035
+     - 0.009
      - 0.010
-     - 0.015
-     - 0.029
-     - 0.007
-     - 0.007
    * - Gain at 0.4 GHz, model against ac sweep (dB)
-     - 0.040
-     - 0.043
-     - 0.054
-     - 0.038
-     - 0.040
+     - 0.044
+     - 0.048
+     - 0.058
+     - 0.041
+     - 0.044
    * - Gain at 2.4 GHz, model against ac sweep (dB)
-     - 0.050
-     - 0.038
-     - 0.026
-     - 0.062
-     - 0.056
+     - 0.048
+     - 0.034
+     - 0.016
+     - 0.063
+     - 0.055
    * - Fitted response against ac sweep, worst over the band (dB)
-     - 0.049
-     - 0.042
-     - 0.052
-     - 0.060
-     - 0.054
+     - 0.047
+     - 0.046
+     - 0.056
+     - 0.062
+     - 0.053
 
-With a choke of 1 ohm at DC the model bench runs the -30 dBm level alone, so that run has no slope. The slope of IM3 against the fundamental rises above -30 dBm at the slow corners, because a fifth-order term sets in. In transistor two-tone runs at ss_hot on the schematic core, outside CI, it read 3.13 from -35 to -30 dBm, 3.46 from -30 to -25 dBm and 3.81 from -25 to -20 dBm.
+With a choke of 1 ohm at DC the model bench runs the -30 dBm level alone, so that run has no slope. The slope of IM3 against the fundamental rises above -30 dBm at the slow corners, because a fifth-order term sets in. In transistor two-tone runs at ss_hot on the schematic core of an earlier circuit, outside CI and not run again, it read 3.13 from -35 to -30 dBm, 3.46 from -30 to -25 dBm and 3.81 from -25 to -20 dBm.
 
-IIP3 against trim code, on the schematic core, was run on the circuit before the follower tails, M2's fingers and R2 changed and was not run again. The model column is ``make model-codes`` (one fit for every corner and code, with the model of one pole per output). The two-tone column is ``make twotone``, the longer transistor test (two levels of -30 and -25 dBm, 300 ns of settling, 2 ps steps, tones at 1.00 and 1.02 GHz), run at every code at tt and at the even codes elsewhere. The slope of IM3 against the fundamental was 2.96 to 3.19 in every two-tone run. Figures in dBm.
+IIP3 against trim code was run on the schematic core of an earlier circuit, before M2's current and fingers, R2, the follower tails and the netlists of the multi-finger devices changed, and was not run again. The model column is ``make model-codes`` (one fit for every corner and code, with the model of one pole per output). The two-tone column is ``make twotone``, the longer transistor test (two levels of -30 and -25 dBm, 300 ns of settling, 2 ps steps, tones at 1.00 and 1.02 GHz), run at every code at tt and at the even codes elsewhere. The slope of IM3 against the fundamental was 2.96 to 3.19 in every two-tone run. Figures in dBm.
 
 .. list-table::
    :header-rows: 1
@@ -273,9 +303,11 @@ IIP3 against trim code, on the schematic core, was run on the circuit before the
 
 .. image:: plots/iip3_codes.png
 
-On that circuit IIP3 fell steadily as the code rose at every corner, so the peak lay at code 0, the bottom of the trim range (at ff_cold the curve flattened above code 5). The static gm3 of the common-source pair (``make gm3``, same circuit, not run again) placed its null at codes 3 (tt, ff_cold) and 5 (ss_cold, ss_hot), three to five codes above the peak, and predicted an IIP3 of 20.5 to 23.8 dBm there, 14 to 26 dB above the whole circuit. At ff_hot the summed gm3 crossed zero only at code 7, above the intended range of 1 to 6 (listed on the pending list). The static null is not the peak because most of the IM3 of the whole circuit comes from second-order interaction. The difference tone and the products near 2 GHz on RF_IN reach the gates of M2 and M3 through Cc2 and Cc3 and mix in the pair, while the third-order term that M3 cancels is a small part. A higher code adds the gate drive of M3, which raised the gain by up to 0.45 dB and the second-order products with it. The model columns lay 0.2 dB below the two-tone columns at every code, because the fit run is shorter (100 ns of settling against 300 ns, and 4 ps steps against 2 ps). On the extracted core of that circuit IIP3 was about 1 dB lower than on the schematic.
+On that circuit IIP3 fell steadily as the code rose at every corner, so the peak lay at code 0, the bottom of the trim range (at ff_cold the curve flattened above code 5). The static gm3 of the common-source pair (``make gm3`` on the schematic of that circuit) placed its null at codes 3 (tt, ff_cold) and 5 (ss_cold, ss_hot), three to five codes above the peak, and predicted an IIP3 of 20.5 to 23.8 dBm there, 14 to 26 dB above the whole circuit. The static null is not the peak because most of the IM3 of the whole circuit comes from second-order interaction. The difference tone and the products near 2 GHz on RF_IN reach the gates of M2 and M3 through Cc2 and Cc3 and mix in the pair, while the third-order term that M3 cancels is a small part. A higher code adds the gate drive of M3, which raised the gain by up to 0.45 dB and the second-order products with it. The model columns lay 0.2 dB below the two-tone columns at every code, because the fit run is shorter (100 ns of settling against 300 ns, and 4 ps steps against 2 ps). On the extracted core of that circuit IIP3 was about 1 dB lower than on the schematic.
 
-The sweep with a choke of 1 ohm at DC (``make model-codes MODEL_CODES_DCR=1``) was run on the present circuit for tt at code 0 only, where the model gave 9.09 dBm on the schematic core. The sweep over the other codes and corners was not run.
+The sweep with a choke of 1 ohm at DC (``make model-codes MODEL_CODES_DCR=1``) was run on an earlier circuit for tt at code 0 only, where the model gave 9.09 dBm on the schematic core, and was not run again.
+
+On the present circuit ``make gm3`` (extracted core, outside CI) finds no zero crossing of the summed gm3 of M2 and M3 within the trim range at any corner, because M2 now runs 6.7 mA at a higher overdrive. At the top code the sum still reads -52 mA/V3 at tt, -4.6 at ss_cold, -85 at ss_hot, -118 at ff_cold and -56 at ff_hot. The stretch row gm3_null_code of that record is therefore unmet at every corner and is on the pending list.
 
 Real-number model
 -----------------
@@ -310,91 +342,91 @@ The fitted parameters at code 0 in the sign-off run named under results per corn
      - ff_cold
      - ff_hot
    * - gain_p (V/V)
-     - 4.33
-     - 5.15
-     - 4.46
-     - 4.32
-     - 3.49
+     - 4.29
+     - 5.13
+     - 4.43
+     - 4.25
+     - 3.45
    * - gain_n (V/V)
-     - -4.34
-     - -4.90
-     - -4.30
-     - -4.31
-     - -3.68
+     - -4.09
+     - -4.82
+     - -4.12
+     - -3.99
+     - -3.42
    * - pole_p (GHz)
+     - 2.68
+     - 2.45
+     - 2.19
+     - 3.12
      - 2.79
-     - 2.49
-     - 2.30
-     - 3.20
-     - 2.90
    * - q_p
-     - 0.749
-     - 0.762
-     - 0.757
+     - 0.748
+     - 0.759
+     - 0.753
+     - 0.738
      - 0.735
-     - 0.736
    * - lead_p (ps)
-     - 10.79
-     - 11.60
-     - 9.10
-     - 18.91
-     - 14.31
+     - 11.49
+     - 11.40
+     - 10.80
+     - 18.51
+     - 15.01
    * - pole_n (GHz)
-     - 3.50
-     - 3.06
-     - 2.71
-     - 4.49
-     - 3.77
+     - 3.61
+     - 3.22
+     - 2.78
+     - 4.63
+     - 3.88
    * - q_n
-     - 0.634
-     - 0.644
-     - 0.638
-     - 0.636
+     - 0.639
+     - 0.648
+     - 0.637
+     - 0.645
      - 0.632
    * - lead_n (ps)
-     - -2.50
-     - -1.31
-     - -2.95
-     - -1.06
-     - -1.58
+     - 0.98
+     - 2.32
+     - 2.24
+     - 1.47
+     - 1.80
    * - a3 (1/V2)
-     - -33.8
-     - -88.0
-     - -112.1
-     - -41.5
-     - -18.2
+     - -41.1
+     - -113.2
+     - -125.9
+     - -34.9
+     - -17.0
    * - noise at RF_IN (nV/sqrt(Hz))
-     - 0.497
-     - 0.417
-     - 0.619
-     - 0.395
-     - 0.605
-   * - active_p (V)
-     - 0.686
-     - 0.423
-     - 0.457
-     - 0.917
-     - 0.955
-   * - active_n (V)
-     - 0.605
-     - 0.375
+     - 0.482
+     - 0.397
+     - 0.600
      - 0.382
-     - 0.838
-     - 0.858
+     - 0.595
+   * - active_p (V)
+     - 0.708
+     - 0.442
+     - 0.481
+     - 0.938
+     - 0.981
+   * - active_n (V)
+     - 0.616
+     - 0.358
+     - 0.376
+     - 0.864
+     - 0.889
    * - rest_p, rest_n (nV)
-     - 0.813
-     - 0.365
-     - 26.5
-     - 0.319
-     - 499
+     - 1.14
+     - 0.515
+     - 37.2
+     - 0.449
+     - 701
    * - tau (ns)
-     - 36.9
-     - 39.8
-     - 39.9
-     - 35.9
-     - 36.2
+     - 38.0
+     - 40.4
+     - 40.8
+     - 36.7
+     - 37.1
 
-A model bench run took 17.6 to 18.3 minutes per corner in the sign-off run, most of it in the transistor two-tone transients. model/kisbal_fit_tt.txt is the fit at tt, written by ``make model-fit`` and read by the logic bench. It matched the fit at tt of the sign-off run exactly. The bench allows 20 minutes a run, so the margin is small on a machine as loaded as in that run.
+A model bench run took 55 to 84 s in the sign-off run (by the times of the files in its folders), most of it in the transistor two-tone transients, against the 20 minutes that the bench allows. model/kisbal_fit_tt.txt is the fit at tt, written by ``make model-fit`` and read by the logic bench. In the sign-off run that file still held the fit of an earlier circuit (gain_p 4.33, gain_n -4.34, a3 -33.8). It now holds the fit at tt of that run, shown above, and ``signoff sim signoff/kisbal.toml logic`` with it read 0 failed checks on 2026-12-24.
 
 The model leaves out the following, and results that depend on them must come from the transistor benches:
 
@@ -406,7 +438,9 @@ The model leaves out the following, and results that depend on them must come fr
 Noise
 -----
 
-Noise figures of every corner, with the core extracted for capacitance and with wire resistance, are in the results below. The largest contributors at the worst corner (ff_hot, code 0), from the per-device output of .noise on the schematic core at 1 GHz (``make noise-breakdown``), as shares of the output noise of the devices, were run on the circuit before the follower tails, M2's fingers and R2 changed and were not run again:
+Noise figures of every corner, with the core extracted for capacitance and with wire resistance, are in the results below. The highest noise figure is 5.92 dB, with wire resistance at ss_rlow_hot_lv (ss, low resistors, 1.62 V, 105 C), and Noise budget gives the share of every device and of the wiring there, from the noise bench of signoff/kisbal_core_rc.toml (``make noise-budget``, core extracted with wire resistance, code 0).
+
+The table below is the earlier breakdown at ff_hot, code 0, from the per-device output of .noise on the schematic core at 1 GHz (``make noise-breakdown``), as shares of the output noise of the devices. It was run on an earlier circuit, before M2's current and fingers, R2 and the follower tails changed, and was not run again:
 
 .. list-table::
    :header-rows: 1
@@ -432,7 +466,7 @@ Noise figures of every corner, with the core extracted for capacitance and with 
 
 The noise of M2 is not cancelled at the differential output and scales as its excess noise factor over gm2 Rs. The kit's nfet has rgatemod = 0, so the schematic and the core extracted for capacitance carry no gate resistance. The core extracted with wire resistance carries the poly of the gate fingers and bars, and its noise figures in the results below include it. Every finger row of the drawn core has a gate bar at both ends, the followers included, and M2 and MC are drawn in 2 um fingers to keep the gate resistance of M2 low.
 
-Before the core was extracted with wire resistance, ``make noise-gate`` ran the schematic noise deck again with a series resistor at each gate, twice the distributed poly resistance of fingers contacted at both ends (M1 and M1C 7.5 ohm, M2 and MC in 4 um fingers 2 ohm, M3 3.5 ohm, each follower 2.5 ohm). The resistors added 0.09 to 0.11 dB. This record was run on the circuit before the follower tails, M2's fingers and R2 changed, with the trim codes of the table before the two-tone sweep (4 at tt, 6, 5 and 3 at ss_cold, ss_hot and ff_cold, 0 at ff_hot) and the wire-load estimates, and was not run again:
+Before the core was extracted with wire resistance, ``make noise-gate`` ran the schematic noise deck again with a series resistor at each gate, twice the distributed poly resistance of fingers contacted at both ends (M1 and M1C 7.5 ohm, M2 and MC in 4 um fingers 2 ohm, M3 3.5 ohm, each follower 2.5 ohm). The resistors added 0.09 to 0.11 dB. This record was run on an earlier circuit, before M2's current and fingers, R2 and the follower tails changed, with the trim codes of the table before the two-tone sweep (4 at tt, 6, 5 and 3 at ss_cold, ss_hot and ff_cold, 0 at ff_hot) and the wire-load estimates, and was not run again:
 
 .. list-table::
    :header-rows: 1
@@ -462,7 +496,7 @@ Before the core was extracted with wire resistance, ``make noise-gate`` ran the 
 Crossings
 ---------
 
-The shortest bench of each block was run once at the crossings of the specification's ranges, outside CI, with ``make crossings`` (signoff/records/kisbal_records.toml, extracted core, trim codes of the table before the two-tone sweep, which select by supply and temperature). This record was run on the circuit before the follower tails, M2's fingers, R2 and the supply straps of the drawn core changed, and was not run again. On that circuit every figure met the limit that the specification sets at the corners, and no case needed its own row. Power is a limit at tt only.
+The shortest bench of each block was run once at the crossings of the specification's ranges, outside CI, with ``make crossings`` (signoff/records/kisbal_records.toml, extracted core, trim codes of the table before the two-tone sweep, which select by supply and temperature). This record was run on an earlier circuit, before M2's current and fingers, R2, the follower tails and the supply straps of the drawn core changed, and was not run again. On that circuit every figure met the limit that the specification sets at the corners. Power is a limit at tt only. The core extracted with wire resistance of the present circuit runs eight of these crossings in CI (results per corner), where the noise figure misses its limit at ss_rlow_hot_lv and ss_rlow_hot_hv.
 
 .. list-table::
    :header-rows: 1
@@ -627,7 +661,7 @@ The shortest bench of each block was run once at the crossings of the specificat
 Sequencer
 ---------
 
-The sequencer is taken through the stock OpenROAD flow on sky130hd (scripts/flow.sh) with a 31.25 ns clock, a derate of 0.95 early and 1.05 late, and the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners. The clock tree is built from clkbuf_1 without insertion delay, because the first stock tree drew 13.29 uA in power-down (design failures). The flow's final netlist (6_final.cdl, 58 cell instances of which 13 are taps, 491.7 um2 of cells in a 40 um die) is the sequencer of every transistor bench, so the logic on transistors is the logic that is drawn. The figures below come from the flow that the .ci/run named under results per corner made at its start to build that netlist. In that run the flow bench, which repeats the flow in its own folder, stopped when make found no rule for 2_1_floorplan.sdc, because it inherited make's job server (design failures). The sign-off runs now start outside the job server.
+The sequencer is taken through the stock OpenROAD flow on sky130hd (scripts/flow.sh) with a 31.25 ns clock, a derate of 0.95 early and 1.05 late, and the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners. The clock tree is built from clkbuf_1 without insertion delay, because the first stock tree drew 13.29 uA in power-down (design failures). The flow's final netlist (6_final.cdl, 58 cell instances of which 13 are taps, 491.7 um2 of cells in a 40 um die) is the sequencer of every transistor bench, so the logic on transistors is the logic that is drawn. The figures below come from the flow that the .ci/run named under results per corner made at its start to build that netlist. The flow bench of the same run, which repeats the flow in its own folder, read the same figures.
 
 .. list-table::
    :header-rows: 1
@@ -645,25 +679,100 @@ The sequencer is taken through the stock OpenROAD flow on sky130hd (scripts/flow
    * - hold slack, fast corner
      - 0.209 ns
 
-The logic bench (tb/kisbal_logic.sv) runs the register-transfer description with the real-number model fitted at tt in Icarus. It checks every output 1 ns after every CLK edge against the counts above, watches READY for any rise before its count, drops EN in synchronisation, precharge, settling and after READY, applies EN glitches shorter than a cycle, stops CLK after READY, ramps VDD with EN low and every register unknown, compares the outputs with their fitted rest levels at every model step while PD is high, and measures the gain at 1 GHz from READY on against the fit (18.67 dB against 18.70 dB). It read 0 failed checks in the sign-off run, and with the planted fault seq_settle_short (READY one cycle early) it read 10 in the fault check of the same run. The reset test (tb/kisbal_seq_reset_tb.sv) runs the sequencer in Icarus with every register unknown and EN low, with CLK stopped and with CLK running, and counts unknown outputs: 0.
+The logic bench (tb/kisbal_logic.sv) runs the register-transfer description with the real-number model fitted at tt in Icarus. It checks every output 1 ns after every CLK edge against the counts above, watches READY for any rise before its count, drops EN in synchronisation, precharge, settling and after READY, applies EN glitches shorter than a cycle, stops CLK after READY, ramps VDD with EN low and every register unknown, compares the outputs with their fitted rest levels at every model step while PD is high, and measures the gain at 1 GHz from READY on against the fit. It read 0 failed checks in the sign-off run (18.67 dB against 18.70 dB), and with the planted fault seq_settle_short (READY one cycle early) it read 10 in the fault check of the same run. In that run the bench read the fit of an earlier circuit from model/kisbal_fit_tt.txt (under real-number model), so its gain figures are those of the earlier fit. The reset test (tb/kisbal_seq_reset_tb.sv) runs the sequencer in Icarus with every register unknown and EN low, with CLK stopped and with CLK running, and counts unknown outputs: 0.
 
 Drawn core
 ----------
 
-The core (M1 to the followers) is drawn by layout/kisbal_core.py and measures 114.3 by 91.4 um (10,442 um2, the bounding box of the GDS built by the .ci/run named under results per corner). Bias and trim stay schematic, and the sequencer is placed and routed on its own by its flow. M2 and MC are four rows of 2 um fingers that share their cx columns. VDD and VSS run on met5 straps with via stacks to every source strap, and the ports vdd and vss are placed on those straps, with the VSS port among the M2 runs, where M2's bias replica returns. RF_IN is a met4 strap over the sources of M1. The layout script checks each DC path against a table of branch currents at 105 C and writes no GDS when a path falls short.
+The core (M1 to the followers) is drawn by layout/kisbal_core.py and measures 119.7 by 91.6 um (10,957 um2, the bounding box of the GDS built by the .ci/run named under results per corner). Bias and trim stay schematic, and the sequencer is placed and routed on its own by its flow. M2 and MC are five rows of 2 um fingers that share their cx columns, so that each cx strap stays within its current at 105 C. VDD and VSS run on met5 straps with via stacks to every source strap, and the ports vdd and vss are placed on those straps, with the VSS port among the M2 runs, where M2's bias replica returns. RF_IN is a met4 strap over the sources of M1. The layout script checks each DC path against a table of branch currents at 105 C and writes no GDS when a path falls short.
 
-In the .ci/run named under results per corner, signoff/kisbal_core.toml ended SIGNOFF PASS: the core matches its schematic in Netgen, Magic and KLayout DRC are clean, and the ac bench runs at every corner on its capacitance extraction. signoff/kisbal.toml simulates that extraction with each set of parallel fingers written as one instance of the finger (m = N, mult = N), which ``make layout`` writes with scripts/merge_fingers.py. The core is extracted in two ways. With capacitance only, it is simulated in every row of the specification. With the resistance of its wiring as well, it runs the ac and noise benches at every corner (gain, S11, noise figure, imbalance and saturation margin, side by side under results per corner).
+In the .ci/run named under results per corner, signoff/kisbal_core.toml ended SIGNOFF PASS: the core matches its schematic in Netgen, Magic and KLayout DRC are clean, and the ac bench runs at every corner on its capacitance extraction. signoff/kisbal.toml simulates that extraction with each set of parallel fingers written as one instance of the finger (m = N, mult = N, 730 fingers as 32 instances in that run), which ``make layout`` writes with scripts/merge_fingers.py. The schematic cells write every multi-finger device in the same way, as its drawn finger with m and mult equal to the count. The core is extracted in two ways. With capacitance only, it is simulated in every row of the specification. With the resistance of its wiring as well, it runs the ac and noise benches at the five corners and at eight crossings (gain, S11, noise figure, imbalance and saturation margin, under results per corner).
 
 .. image:: plots/kisbal_core_layout.png
 
-The picture is made from the built GDS by layout/plot.py (``make layout-plot``).
+The picture is made from the GDS of the present core by layout/plot.py (``make layout-plot``).
 
 Results per corner
 ------------------
 
-Every figure below comes from the ``.ci/run`` on a clean clone on 2026-12-23 that ran ``signoff run`` on each configuration: all but those marked wire resistance from signoff/kisbal.toml (SIGNOFF OPEN, its 40 spec items met, one planted fault a listed miss), those marked wire resistance from signoff/kisbal_core_rc.toml (SIGNOFF PASS). They are at trim code 0, with the bias and trim cells as schematics and the sequencer from its flow netlist. The rows marked capacitance, and every row of the second table, simulate the core extracted from its layout with capacitance only (signoff/kisbal.toml). The rows marked wire resistance simulate the core extracted with the resistance of its wiring as well (signoff/kisbal_core_rc.toml). IIP3 and the gain agreement come from the real-number model fitted in that run, and the IM3 slope from the transistor two-tone runs of its fit. The saturation margin is the least vds - vdsat over M1, M1C, M2, M3, MC, the followers and their tails at the operating point of the ac bench. Power at tt is 20.7 mW. The mismatch rows (20 samples) gave at most 1.31 dB and 3.7 degrees at tt, 1.92 dB and 5.3 degrees at ss_cold, and 1.58 dB and 3.4 degrees at ss_hot, against limits of 2.5 dB and 15 degrees. They draw one sample per merged instance of the extracted core; earlier clean runs, which drew one per finger, read at most 1.85 dB at tt and 2.43 dB at ss_cold. The power-down current includes the clock tree of the flow netlist, which keeps switching while EN is low. The rows with the reference off wake the macro once and switch the reference source off as EN falls.
+Every figure below comes from the ``.ci/run`` on a clean clone on 2026-12-24 that ran ``signoff run`` on each configuration and passed in 23.3 minutes on 8 cores. signoff/kisbal.toml ended SIGNOFF OPEN (its 41 spec items met, one of four planted faults a listed miss), signoff/kisbal_core.toml SIGNOFF PASS, and signoff/kisbal_core_rc.toml SIGNOFF OPEN (7 of 8 items met, the noise figure unmet and recorded as out of reach). The figures are at trim code 0, with the bias and trim cells as schematics and the sequencer from its flow netlist. The rows marked capacitance, and every row of the second per-corner table, simulate the core extracted from its layout with capacitance only (signoff/kisbal.toml) at the five corners tt, ss_cold, ss_hot, ff_cold and ff_hot. The rows marked wire resistance simulate the core extracted with the resistance of its wiring as well (signoff/kisbal_core_rc.toml) at the same five corners and at eight crossings of ss with low resistors and ff with high resistors at 1.62 and 1.98 V and -40 and 105 C, 13 corners in all. Typ is tt in both. IIP3 and the gain agreement come from the real-number model fitted in that run, and the IM3 slope from the transistor two-tone runs of its fit. The saturation margin is the least vds - vdsat over M1, M1C, M2, M3, MC, the followers and their tails at the operating point of the ac bench. The gain, S11 and imbalance rows are the worst point from 0.4 to 2.4 GHz. Power at tt is 21.53 mW. The first table gives the least, typical and greatest figure over the corners of each extraction, with the corner of the side that the limit bounds.
 
-The design aims at 0.3 dB of margin under the noise-figure limit of 5.5 dB with wire resistance (at most 5.2 dB). The aim is met at tt and at the cold corners and missed at ss_hot (5.38 dB) and ff_hot (5.41 dB), although the limit is met. The floating-net row with the reference off read 1 at ff_cold in the first clean run, where the node C2T of the trim cell sat at -0.118 V. C2T has its own clamp now, and ``signoff sim`` of the standby bench at ff_cold with the reference off then read 0 floating nets and 2.80 uA (design failures). The stretch row for the noise figure at tt read 4.17 dB against 4.0 dB and is missed. The saturation margin at ss_hot (0.115 V against 0.1 V) is met with little room.
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Min
+     - Typ (tt)
+     - Max
+   * - Gain, 0.4 to 2.4 GHz (dB), capacitance
+     - at least 10
+     - 15.4 (ff_hot)
+     - 17.0
+     - 18.0
+   * - Gain, 0.4 to 2.4 GHz (dB), wire resistance
+     - at least 10
+     - 13.0 (ss_rlow_hot_lv)
+     - 16.0
+     - 18.9
+   * - S11 (dB), capacitance
+     - at most -7
+     - -7.73
+     - -7.70
+     - -7.56 (ss_hot)
+   * - S11 (dB), wire resistance
+     - at most -7
+     - -8.30
+     - -8.17
+     - -7.84 (ff_rhigh_hot_lv)
+   * - Noise figure at 1 GHz (dB), capacitance
+     - at most 5.5
+     - 3.23
+     - 3.98
+     - 4.90 (ff_hot)
+   * - Noise figure at 1 GHz (dB), wire resistance
+     - at most 5.5
+     - 3.12
+     - 4.28
+     - 5.92 (ss_rlow_hot_lv)
+   * - Gain imbalance (dB), capacitance
+     - at most 2.5
+     - 0.33
+     - 0.72
+     - 1.04 (ss_hot)
+   * - Gain imbalance (dB), wire resistance
+     - at most 2.5
+     - 0.30
+     - 0.55
+     - 1.04 (ff_rhigh_hot_lv)
+   * - Phase imbalance (deg), capacitance
+     - at most 15
+     - 6.4
+     - 9.9
+     - 11.9 (ss_cold)
+   * - Phase imbalance (deg), wire resistance
+     - at most 15
+     - 6.4
+     - 9.3
+     - 10.9 (ss_cold)
+   * - Saturation margin (V), capacitance
+     - at least 0.1
+     - 0.109 (ss_hot)
+     - 0.279
+     - 0.279
+   * - Saturation margin (V), wire resistance
+     - at least 0.1
+     - 0.117 (ss_hot)
+     - 0.276
+     - 0.384
+
+The design aims at 0.3 dB of margin under the noise-figure limit of 5.5 dB with wire resistance (at most 5.2 dB). With wire resistance the aim is met at tt, at the cold corners, at ss_hot (5.18 dB) and at six of the crossings, and it is missed at ff_hot (5.27 dB). At ss_rlow_hot_lv (5.92 dB) and ss_rlow_hot_hv (5.62 dB) the limit itself is missed. The row is on the pending list and is recorded as out of reach after three attempts (signoff/records/rc_noise_figure, design failures), and Noise budget gives the contributors at ss_rlow_hot_lv. With capacitance only, every corner meets the limit, and the stretch row for the noise figure at tt reads 3.98 dB against 4.0 dB and is met.
+
+The mismatch rows (20 samples) gave at most 1.77 dB and 10.9 degrees at tt, and 2.05 dB and 12.8 degrees at the slow corners (both at ss_cold), against limits of 2.5 dB and 15 degrees. They draw one sample per merged instance of the extracted core. The phase imbalance without mismatch reads up to 11.9 degrees at ss_cold, against about 3 degrees before R2 had eleven units, mostly because the lower R2 moves the pole at DN above the one at DP (design failures). The saturation margin at ss_hot (0.109 V with capacitance only, 0.117 V with wire resistance, against 0.1 V), S11 at ss_hot (-7.56 dB against -7 dB) and iip3_margin at ss_hot (0.08 dBm against 0 dBm) are met with little room.
+
+The power-down current includes the clock tree of the flow netlist, which keeps switching while EN is low. The rows with the reference off wake the macro once and switch the reference source off as EN falls at 1000 ns, 154.8 to 156.1 ns after READY, so power-down starts from a whole wake-up (row standby_ready_to_sleep, at least 100 ns). The fault check of signoff/kisbal.toml caught three of its four planted faults, among them the trim slip rb3_on_ladder_top (RB3 on the top of the trim ladder), which took iip3_margin to -7.93 dBm at ss_cold. The miss is vg1_clamp_on_pd_b, whose faulty circuit the model bench refuses to fit, so iip3 gets no value.
+
+Per corner, at the five corners of both extractions:
 
 .. list-table::
    :header-rows: 1
@@ -675,77 +784,157 @@ The design aims at 0.3 dB of margin under the noise-figure limit of 5.5 dB with 
      - ff_cold
      - ff_hot
    * - Gain, 0.4 to 2.4 GHz (dB), capacitance
-     - 17.4
-     - 18.1
-     - 16.0
-     - 18.1
-     - 15.9
+     - 17.0
+     - 18.0
+     - 15.6
+     - 17.7
+     - 15.4
    * - Gain, 0.4 to 2.4 GHz (dB), wire resistance
-     - 16.4
+     - 16.0
      - 16.9
-     - 15.0
-     - 17.2
-     - 15.0
+     - 14.6
+     - 16.8
+     - 14.5
    * - S11 (dB), capacitance
-     - -7.84
-     - -7.78
+     - -7.70
+     - -7.61
+     - -7.56
      - -7.73
-     - -7.82
-     - -7.83
+     - -7.68
    * - S11 (dB), wire resistance
-     - -8.36
-     - -8.35
-     - -8.23
-     - -8.40
-     - -8.28
+     - -8.17
+     - -8.14
+     - -8.02
+     - -8.27
+     - -8.09
    * - Noise figure at 1 GHz (dB), capacitance
-     - 4.17
-     - 3.46
-     - 5.04
-     - 3.47
-     - 5.04
+     - 3.98
+     - 3.23
+     - 4.84
+     - 3.28
+     - 4.90
    * - Noise figure at 1 GHz (dB), wire resistance
-     - 4.48
-     - 3.76
-     - 5.38
-     - 3.75
-     - 5.41
+     - 4.28
+     - 3.49
+     - 5.18
+     - 3.54
+     - 5.27
    * - Gain imbalance (dB), capacitance
-     - 0.46
-     - 0.96
-     - 0.93
-     - 0.38
-     - 0.36
+     - 0.72
+     - 0.88
+     - 1.04
+     - 0.80
+     - 0.33
    * - Gain imbalance (dB), wire resistance
-     - 0.32
-     - 0.81
-     - 0.78
-     - 0.17
-     - 0.56
+     - 0.55
+     - 0.73
+     - 0.88
+     - 0.55
+     - 0.30
    * - Phase imbalance (deg), capacitance
-     - 3.1
-     - 3.4
-     - 3.1
-     - 3.5
-     - 3.2
+     - 9.9
+     - 11.9
+     - 11.6
+     - 6.4
+     - 8.5
    * - Phase imbalance (deg), wire resistance
-     - 3.5
-     - 3.3
-     - 3.6
-     - 3.8
-     - 3.6
+     - 9.3
+     - 10.9
+     - 9.7
+     - 6.4
+     - 7.9
    * - Saturation margin (V), capacitance
-     - 0.275
-     - 0.205
-     - 0.115
-     - 0.277
+     - 0.279
+     - 0.187
+     - 0.109
+     - 0.276
      - 0.264
    * - Saturation margin (V), wire resistance
-     - 0.271
-     - 0.212
-     - 0.121
+     - 0.276
+     - 0.197
+     - 0.117
      - 0.273
      - 0.260
+
+At the eight crossings, with wire resistance:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Process, resistors, VDD, temperature
+     - Gain (dB)
+     - S11 (dB)
+     - NF (dB)
+     - Imbalance (dB)
+     - Phase (deg)
+     - Saturation margin (V)
+   * - ss_rlow_cold_lv
+     - ss, low, 1.62 V, -40 C
+     - 15.1
+     - -8.25
+     - 4.01
+     - 0.69
+     - 8.1
+     - 0.193
+   * - ss_rlow_cold_hv
+     - ss, low, 1.98 V, -40 C
+     - 16.2
+     - -8.30
+     - 3.80
+     - 0.64
+     - 6.8
+     - 0.226
+   * - ss_rlow_hot_lv
+     - ss, low, 1.62 V, 105 C
+     - 13.0
+     - -8.04
+     - 5.92
+     - 0.85
+     - 7.6
+     - 0.179
+   * - ss_rlow_hot_hv
+     - ss, low, 1.98 V, 105 C
+     - 14.2
+     - -8.16
+     - 5.62
+     - 0.80
+     - 7.3
+     - 0.210
+   * - ff_rhigh_cold_lv
+     - ff, high, 1.62 V, -40 C
+     - 17.8
+     - -8.00
+     - 3.22
+     - 0.51
+     - 10.2
+     - 0.275
+   * - ff_rhigh_cold_hv
+     - ff, high, 1.98 V, -40 C
+     - 18.9
+     - -8.02
+     - 3.12
+     - 0.56
+     - 9.3
+     - 0.384
+   * - ff_rhigh_hot_lv
+     - ff, high, 1.62 V, 105 C
+     - 15.2
+     - -7.84
+     - 4.84
+     - 1.04
+     - 10.6
+     - 0.188
+   * - ff_rhigh_hot_hv
+     - ff, high, 1.98 V, 105 C
+     - 16.4
+     - -7.97
+     - 4.62
+     - 0.81
+     - 10.7
+     - 0.384
+
+At the five corners, with capacitance only:
 
 .. list-table::
    :header-rows: 1
@@ -757,23 +946,23 @@ The design aims at 0.3 dB of margin under the noise-figure limit of 5.5 dB with 
      - ff_cold
      - ff_hot
    * - Gain, 0.4 to 2.4 GHz, choke of 1 ohm (dB)
-     - 17.4
-     - 18.1
-     - 16.1
-     - 18.1
-     - 15.9
-   * - S11, choke of 1 ohm (dB)
-     - -7.85
-     - -7.77
-     - -7.79
-     - -7.77
-     - -7.87
-   * - Tone gain after READY (dB)
-     - 18.6
-     - 19.9
-     - 18.6
-     - 18.7
      - 17.0
+     - 18.0
+     - 15.6
+     - 17.7
+     - 15.5
+   * - S11, choke of 1 ohm (dB)
+     - -7.72
+     - -7.61
+     - -7.63
+     - -7.69
+     - -7.74
+   * - Tone gain after READY (dB)
+     - 18.3
+     - 19.8
+     - 18.4
+     - 18.3
+     - 16.6
    * - Wake-up (ns)
      - 593
      - 594
@@ -781,29 +970,35 @@ The design aims at 0.3 dB of margin under the noise-figure limit of 5.5 dB with 
      - 593
      - 593
    * - READY margin (ns)
-     - 274
-     - 299
-     - 344
-     - 298
-     - 276
+     - 270
+     - 317
+     - 234
+     - 315
+     - 280
    * - READY margin, choke of 1 ohm (ns)
-     - 255
-     - 346
-     - 191
-     - 290
-     - 271
+     - 251
+     - 350
+     - 177
+     - 303
+     - 273
    * - Power-down current (uA)
      - 2.45
      - 1.92
      - 1.99
-     - 2.80
+     - 2.81
      - 3.13
    * - Power-down current, reference off (uA)
      - 2.45
      - 1.92
      - 1.99
-     - 2.80
+     - 2.81
      - 3.13
+   * - READY to EN falling, reference off (ns)
+     - 155.7
+     - 154.8
+     - 154.8
+     - 156.1
+     - 156.1
    * - Floating nets in power-down
      - 0
      - 0
@@ -814,54 +1009,54 @@ The design aims at 0.3 dB of margin under the noise-figure limit of 5.5 dB with 
      - 0
      - 0
      - 0
-     - 1
+     - 0
      - 0
    * - IIP3, model (dBm)
-     - 6.46
-     - 3.27
-     - 0.70
-     - 6.39
-     - 7.94
+     - 5.43
+     - 2.12
+     - 0.08
+     - 6.88
+     - 8.02
    * - IIP3, model, choke of 1 ohm (dBm)
-     - 6.71
-     - 3.00
-     - 0.33
-     - 8.57
-     - 8.88
+     - 5.02
+     - 1.76
+     - -0.16
+     - 7.92
+     - 7.47
    * - IM3 slope of the fit, transistors
+     - 2.91
+     - 3.07
      - 3.05
-     - 3.06
-     - 3.09
-     - 2.99
-     - 3.04
+     - 3.00
+     - 3.05
    * - Model against transistors, gain at 1 GHz (dB)
+     - 0.014
+     - 0.021
+     - 0.035
+     - 0.009
      - 0.010
-     - 0.015
-     - 0.029
-     - 0.007
-     - 0.007
    * - Model against ac sweep, gain at 0.4 GHz (dB)
-     - 0.040
-     - 0.043
-     - 0.054
-     - 0.038
-     - 0.040
+     - 0.044
+     - 0.048
+     - 0.058
+     - 0.041
+     - 0.044
    * - Model against ac sweep, gain at 2.4 GHz (dB)
-     - 0.050
-     - 0.038
-     - 0.026
-     - 0.062
-     - 0.056
+     - 0.048
+     - 0.034
+     - 0.016
+     - 0.063
+     - 0.055
 
 Figures
 -------
 
 .. image:: plots/ac_corners.png
 
-Differential gain and S11 at the five corners, from the ac bench of an earlier sign-off run on the extracted core, made before the follower tails, M2's fingers, R2 and the supply straps of the core changed. The plot has not been redrawn from the sign-off run above, because ``make plots`` needs matplotlib, which was not installed where this datasheet was updated. The figures of the present circuit are in the tables under results per corner. The plot is generated by scripts/plot_ac.py. The dashed lines are the limits of the specification and the shaded band is 0.4 to 2.4 GHz.
+Differential gain and S11 at the five corners, from the ac bench of the sign-off run under results per corner (core extracted for capacitance). The plot is labelled "ac bench, extracted core, signoff run of .ci/run on 2026-12-24" and is generated by scripts/plot_ac.py. The dashed lines are the limits of the specification and the shaded band is 0.4 to 2.4 GHz.
 
 .. image:: plots/nf_corners.png
 
-Noise figure from 0.4 to 2.4 GHz at the five corners, from the noise_band bench of signoff/records/kisbal_records.toml (``make noise-band``, extracted core, code 0), plotted by scripts/plot_noise.py. This record was run on the circuit before the follower tails, M2's fingers and R2 changed and was not run again. The specification sets the noise figure at 1 GHz only, where the worst corner then read 4.89 dB. Toward the band edges the hot corners passed 5.5 dB: ss_hot reached 5.79 dB at 0.4 GHz and 6.44 dB at 2.4 GHz, ff_hot 6.06 dB at 0.4 GHz and 6.10 dB at 2.4 GHz. The worst points of tt, ss_cold and ff_cold were 5.03, 4.23 and 4.45 dB.
+Noise figure from 0.4 to 2.4 GHz at the five corners, from the noise_band bench of signoff/records/kisbal_records.toml (``make noise-band``, extracted core, code 0), plotted by scripts/plot_noise.py. This record was run on an earlier circuit, before M2's current and fingers, R2 and the follower tails changed, and was not run again. The specification sets the noise figure at 1 GHz only, where the worst corner then read 4.89 dB. Toward the band edges the hot corners passed 5.5 dB: ss_hot reached 5.79 dB at 0.4 GHz and 6.44 dB at 2.4 GHz, ff_hot 6.06 dB at 0.4 GHz and 6.10 dB at 2.4 GHz. The worst points of tt, ss_cold and ff_cold were 5.03, 4.23 and 4.45 dB.
 
 The curve of IIP3 against trim code is shown under linearity and the wake-up waveform under power-up and wake-up.

@@ -236,7 +236,7 @@ The fifth review timed a clean CI run, compared the extracted core with its para
      - CI took 77 minutes against its aim of 30. Magic writes one MOS per finger, 746 in the core, and every transient of signoff/kisbal.toml carries them.
      - high
      - ``make layout`` extracts the core with capacitance only and writes it again with each set of identical parallel fingers (same nets, w, l, junction areas and perimeters, in either orientation) as one instance of the finger with m = N and mult = N (scripts/merge_fingers.py: 746 fingers as 29 instances). signoff/kisbal.toml simulates that netlist through its ``extracted`` key; signoff/kisbal_core.toml and signoff/kisbal_core_rc.toml keep Magic's own netlist. The layout fault of signoff/kisbal.toml rebuilds with ``make layout``, so its extraction reaches the merged netlist; the LVS fault of signoff/kisbal_core.toml rebuilds the GDS only.
-     - tests/test_merge_fingers.py (known merges in both orientations, fingers with other nets, sizes or areas kept apart, garbled and missing input fail); ``signoff sim`` of the ac, noise, function, standby and model benches at the five corners without samples, once on Magic's netlist and once on the merged one, on 2026-12-23: all 395 figures of the 45 runs (the choke of 1 ohm and the reference switched off included) read alike to the 5 digits printed, but one reference current of 1.2652 against 1.2653 pA in power-down; 258.7 against 67.5 CPU minutes. The faults and the mismatch samples were not run on both netlists. CI time in the README.
+     - tests/test_merge_fingers.py (known merges in both orientations, fingers with other nets, sizes or areas kept apart, garbled and missing input fail); ``signoff sim`` of the ac, noise, function, standby and model benches at the five corners without samples, once on Magic's netlist and once on the merged one, on 2026-12-23: all 395 figures of the 45 runs (the choke of 1 ohm and the reference switched off included) read alike to the 5 digits printed, but one reference current of 1.2652 against 1.2653 pA in power-down; 258.7 against 67.5 CPU minutes. The faults and the mismatch samples were not run on both netlists. The clean CI run of 2026-12-24, with signoff/kisbal_core_rc.toml at 13 corners and its ac bench solved with KLU, took 23.3 minutes on 8 cores; the run minutes of each bench are in the README.
    * - RV18
      - The schematic cells write multi-finger devices with their whole width, and the kit scales its corner shift of threshold with it, so the schematic core is another circuit than the drawn one at ss and ff, and the trim replica sits up to 1.3 trim steps off the device that it copies.
      - high

@@ -254,7 +254,7 @@ On the schematic, wider followers (108 and 144 fingers), narrower ones (36), tai
 Phase imbalance of R2 with eleven units
 ---------------------------------------
 
-With M2 at 23% more current, R2 of 11 units (71 ohm) restores the gain balance, but it moves the pole at DN above the one at DP. The extracted core then read 11.5 degrees of phase imbalance at ss_hot against 3.1 degrees with 9 units, most of it at 2.4 GHz. A capacitor at DN would bring it back (120 fF gave 6.2 degrees) at the cost of 0.3 dB of gain balance at the top of the band, which the mismatch rows at the slow corners can't spare, so the core keeps 11 units and the phase imbalance stays within its limit of 15 degrees.
+With M2 at 23% more current, R2 of 11 units (71 ohm) restores the gain balance, but it moves the pole at DN above the one at DP. The extracted core then read 11.5 degrees of phase imbalance at ss_hot against 3.1 degrees with 9 units, most of it at 2.4 GHz. A capacitor at DN would bring it back (120 fF on the extracted netlist gave 6.2 degrees) at the cost of 0.3 dB of gain balance at the top of the band, which would leave the gain-imbalance row with mismatch at the slow corners (2.05 dB against 2.5 dB in the clean CI run) about 0.15 dB. The core keeps 11 units without the capacitor, and the phase imbalance with mismatch reads at most 12.8 degrees against its limit of 15 degrees.
 
 Followers overlapping the resistor row
 --------------------------------------

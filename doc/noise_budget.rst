@@ -53,4 +53,4 @@ The figures come from ``make noise-budget`` (run on 2026-12-24, core extracted w
 
 The limit of 5.5 dB allows F - 1 = 2.548 and the design aim of 5.2 dB allows 2.311, so the crossing is 0.36 (12%) over the limit and 0.60 (21%) over the aim. The same core reads 5.18 dB at ss_hot and 5.27 dB at ff_hot, where the resistors are at their other corner or the transistors are fast.
 
-M2 is not cancelled, and its part scales as its excess noise factor over gm2 Rs k², where k is the coupling of Cc2 against the gate capacitance of M2. Its current is limited by the power row at tt (22.1 mW of 24 mW with the present 6.7 mA) and, through the drop on R2, by the saturation margin of the tails at ss_hot. R1 adds Rs/R1 at the corner's temperature and cannot be raised without raising R2 by the same factor for the balance of the outputs, which the same margin forbids. The followers and their tails together carry a third of the noise. Their part at the output depends on the follower's output impedance at 1 GHz, which rises with the impedance at its gate, so a larger gain ahead of them does not lower their share in proportion. The wiring noise is spread over many short segments of VSS, G2, RF_IN and VDD. The attempts made on each of these are recorded under signoff/records/rc_noise_figure and described in the design failures, and the noise-figure row of the core with wire resistance stays on the pending list at the two crossings of slow transistors with low resistors at 105 C.
+M2 is not cancelled, and its part scales as its excess noise factor over gm2 Rs k², where k is the coupling of Cc2 against the gate capacitance of M2. Its current is limited by the power row at tt (21.5 mW of 24 mW at tt in the clean CI run of 2026-12-24, with M2 at 6.7 mA) and, through the drop on R2, by the saturation margin of the tails at ss_hot. R1 adds Rs/R1 at the corner's temperature and cannot be raised without raising R2 by the same factor for the balance of the outputs, which the same margin forbids. The followers and their tails together carry a third of the noise. Their part at the output depends on the follower's output impedance at 1 GHz, which rises with the impedance at its gate, so a larger gain ahead of them does not lower their share in proportion. The wiring noise is spread over many short segments of VSS, G2, RF_IN and VDD. The attempts made on each of these are recorded under signoff/records/rc_noise_figure and described in the design failures, and the noise-figure row of the core with wire resistance stays on the pending list at the two crossings of slow transistors with low resistors at 105 C.

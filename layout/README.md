@@ -8,16 +8,16 @@ The core `kisbal_core` (M1 to the followers) is drawn by `kisbal_core.py` with t
 |---|---|
 | bottom | Cc2 and Cc3 as two rows of MIM units (20.785 um square). Cc3 takes the middle of the upper row, so its met3 plate lies under M3; Cc2 surrounds it. The top plates are joined on met4 and rise to M1 at the left edge. |
 | middle left | M1 beside the rf_in label, and its cascode M1C in the row above. Both rows have a dummy finger at each end and gates contacted at both ends. Their d1 straps are joined by met3 ties. The clamp on d1 sits below M1, level with the clamp on cx, and reaches the middle d1 tie through a met2 stub. |
-| middle | M3, then four rows of M2, MC and M2 in 2 um fingers that share their cx columns, with a dummy finger at each row end. M2 and MC gates are contacted at both ends. The clamp on cx sits at the end of M3. |
+| middle | M3, then five rows of M2, MC and M2 in 2 um fingers that share their cx columns, with a dummy finger at each row end. M2 and MC gates are contacted at both ends. The clamp on cx sits at the end of M3. |
 | top left | R1 and R2, one row of res_high_po units interdigitated about a common centroid, with a dummy at each end tied to vdd at both heads. |
-| right | One column per output: the tail in three rows and its clamp, the follower in an isolated p-well whose p-tap ring is tied to the source, with its gates contacted at both ends, and the drain switch in an n-well joined to the well's ring. |
+| right | After the end of the resistor row, one column per output: the tail in three rows and its clamp, the follower in an isolated p-well whose p-tap ring is tied to the source, with its gates contacted at both ends, and the drain switch in an n-well joined to the well's ring. |
 | top | The VDD bus, from met1 to met5, under a 3 um met5 strap. |
 
 A p-tap ring on vss surrounds the core, and a p-tap strip runs below the rows from one side of the ring to the other. Every vss tap must reach the ring through metal, because signoff fails a device whose net is joined only through the substrate.
 
-The load row reads R2 R1 R2 R2 R1 R2 R2 R2 R1 R2 R2 R1 R2 between its dummies. Both resistors have their centroid in the middle of the row, so a linear gradient cancels in the ratio of R1 to R2. The mean squared distance from it is 14.5 unit pitches squared for R1 and 13.8 for R2, so a parabolic gradient leaves a small residue.
+The load row reads R2 R1 R2 R2 R2 R1 R2 R2 R2 R1 R2 R2 R2 R1 R2 between its dummies. Both resistors have their centroid in the middle of the row, so a linear gradient cancels in the ratio of R1 to R2, while a parabolic gradient leaves a small residue.
 
-The 30 tail fingers (l = 0.65 um) are split 10, 10 and 10 over three rows, with the clamp beside the bottom row.
+The 21 tail fingers (l = 0.65 um) are split 7, 7 and 7 over three rows, with the clamp beside the bottom row.
 
 ## Layers
 
@@ -31,7 +31,7 @@ The 30 tail fingers (l = 0.65 um) are split 10, 10 and 10 over three rows, with 
 
 The pd line starts at the gate of the d1 clamp and runs over M3 to the cx clamp and on to both output columns, so the two clamps below the rows must stay at one height.
 
-The dp and dn lines are drawn equally long and side by side, so that their extracted capacitances scale with the loads: C(dp) R1 and C(dn) R2 must stay within 20% of each other.
+The dp and dn lines are drawn equally long and side by side. With R2 at 11 units the pole at dn lies above the one at dp, which sets most of the phase imbalance at 2.4 GHz (design failures).
 
 ## Supply and DC paths
 
@@ -42,12 +42,12 @@ The script records the width or the cut count of each DC path as it draws it, wi
 | Branch | Path | Current (mA) |
 |---|---|---|
 | r1 | VDD, R1, M1C, M1, RF_IN | 2.3 |
-| r2 | VDD, R2, MC, M2 and M3 at the top trim code, VSS | 7.0 |
-| m2 | the cx straps from each M2 run into MC | 6.4 |
+| r2 | VDD, R2, MC, M2 and M3 at the top trim code, VSS | 8.6 |
+| m2 | the cx straps from each M2 run into MC | 7.9 |
 | m3 | M3 to VSS | 0.6 |
 | follower | each output's switch, follower and tail | 2.0 |
-| vdd | the VDD bus and strap | 13.3 |
-| vss | the VSS plate | 11.0 |
+| vdd | the VDD bus and strap | 14.4 |
+| vss | the VSS plate | 12.0 |
 
 ## Ports
 
@@ -90,38 +90,25 @@ Every unit passes Magic and KLayout DRC and matches its schematic. Magic extract
 
 ## Results
 
-Each cell gives two figures at trim code 0, both from the `.ci/run` on a clean clone on 2026-12-23: first the core extracted with capacitance only, from the ac and noise benches of its `signoff run signoff/kisbal.toml`, then the core extracted with the resistance of its wiring as well, from its `signoff run signoff/kisbal_core_rc.toml`. DRC is clean in Magic and KLayout, and LVS matches (`signoff run signoff/kisbal_core.toml` in the same run). The supply current is that of the analog macro (core, bias and trim cells) from VDD at the operating point of the ac bench.
+Each cell gives two figures at trim code 0, both from the `.ci/run` on a clean clone on 2026-12-24: first the core extracted with capacitance only, from the ac and noise benches of its `signoff run signoff/kisbal.toml`, then the core extracted with the resistance of its wiring as well, from its `signoff run signoff/kisbal_core_rc.toml`. DRC is clean in Magic and KLayout, and LVS matches (`signoff run signoff/kisbal_core.toml` in the same run). The supply current is that of the analog macro (core, bias and trim cells) from VDD at the operating point of the ac bench.
 
 | Corner | Gain (dB) | S11 (dB) | NF (dB) | Gain imbalance (dB) | Phase imbalance (deg) | Saturation margin (V) | Supply current (mA) |
 |---|---|---|---|---|---|---|---|
-| tt | 17.35 / 16.42 | -7.84 / -8.36 | 4.17 / 4.48 | 0.46 / 0.32 | 3.1 / 3.5 | 0.275 / 0.271 | 11.52 / 11.16 |
-| ss_cold | 18.07 / 16.89 | -7.78 / -8.35 | 3.46 / 3.76 | 0.96 / 0.81 | 3.4 / 3.3 | 0.205 / 0.212 | 10.29 / 9.96 |
-| ss_hot | 16.03 / 14.95 | -7.73 / -8.23 | 5.04 / 5.38 | 0.93 / 0.78 | 3.1 / 3.6 | 0.115 / 0.121 | 10.74 / 10.46 |
-| ff_cold | 18.07 / 17.15 | -7.82 / -8.40 | 3.47 / 3.75 | 0.38 / 0.17 | 3.5 / 3.8 | 0.277 / 0.273 | 12.49 / 12.01 |
-| ff_hot | 15.91 / 15.00 | -7.83 / -8.28 | 5.04 / 5.41 | 0.36 / 0.56 | 3.2 / 3.6 | 0.264 / 0.260 | 12.77 / 12.38 |
+| tt | 16.98 / 16.05 | -7.70 / -8.17 | 3.98 / 4.28 | 0.72 / 0.55 | 9.9 / 9.3 | 0.279 / 0.276 | 11.95 / 11.53 |
+| ss_cold | 17.99 / 16.90 | -7.61 / -8.14 | 3.23 / 3.49 | 0.88 / 0.73 | 11.9 / 10.9 | 0.187 / 0.197 | 10.96 / 10.56 |
+| ss_hot | 15.59 / 14.56 | -7.56 / -8.02 | 4.84 / 5.18 | 1.04 / 0.88 | 11.6 / 9.7 | 0.109 / 0.117 | 11.40 / 11.06 |
+| ff_cold | 17.69 / 16.79 | -7.73 / -8.27 | 3.28 / 3.54 | 0.80 / 0.55 | 6.4 / 6.4 | 0.276 / 0.273 | 12.67 / 12.14 |
+| ff_hot | 15.44 / 14.54 | -7.69 / -8.09 | 4.90 / 5.27 | 0.33 / 0.30 | 8.5 / 7.9 | 0.264 / 0.260 | 13.05 / 12.61 |
 
-The design aims at 0.3 dB of margin under the noise-figure limit of 5.5 dB with wire resistance. It is met at tt and the cold corners and missed at ss_hot (5.38 dB) and ff_hot (5.41 dB), 0.12 and 0.09 dB under the limit. Wire resistance adds 0.28 to 0.37 dB to the noise figure at every corner.
+The configuration with wire resistance also runs the eight crossings of process with the other resistor corner. Its noise figure reads 5.92 dB at ss, 1.62 V, 105 C with low resistors and 5.62 dB at 1.98 V, over the limit of 5.5 dB, and 4.84 dB at worst at the crossings with fast transistors and high resistors (the datasheet gives every crossing). The design aims at 0.3 dB of margin under the limit with wire resistance. It is met at tt, the cold corners and ss_hot (5.18 dB) and missed at ff_hot (5.27 dB). Wire resistance adds 0.26 to 0.37 dB to the noise figure at the five corners.
 
-The largest wiring contributors to the output noise at ff_hot with wire resistance, from the per-device output of .noise at 1 GHz on the netlist of an earlier `signoff sim signoff/kisbal_core_rc.toml noise` run on the same drawn core, whose noise figure at ff_hot (5.41 dB) the CI run repeats (`noise v(outp,outn) vsrc lin 1 1e9 1e9 1` with `print all`, run again outside the sign-off), as shares of the output noise power:
+The wiring of the core gives 6.3% of the circuit's output noise at ss, 1.62 V, 105 C with low resistors (`make noise-budget`, run on 2026-12-24 on the core extracted with wire resistance). By net it is G2 1.6%, VSS 1.0%, DP 0.8%, DN 0.7%, VBF 0.7%, RF_IN 0.6% and every other net 0.2% or less. Most of it is the poly of the gate fingers (the extraction splits every finger's gate into resistors several hundred ohms long). With M2 and MC in 4 um fingers the wiring had given 10.6% of the output noise at ff_hot, 5.1% of it on G2, so M2 and MC are drawn in 2 um fingers, which quarters M2's gate resistance (design failures). Wider met4 bands between the top plates of the MIM units, a wider spine at the left of the array and wider G2 ties over the rows took 0.016 dB off the noise figure at that crossing.
 
-| Net | Share (%) |
-|---|---|
-| g2 | 2.61 |
-| rf_in | 1.20 |
-| vss | 1.17 |
-| dp | 0.78 |
-| dn | 0.72 |
-| vbf | 0.69 |
-| outp, outn | 0.37 |
-| all wiring of the core | 7.9 |
-
-Most of it is the poly of the gate fingers (the extraction splits every finger's gate into resistors several hundred ohms long). With M2 and MC in 4 um fingers the wiring gave 10.6% of the output noise at ff_hot, 5.1% of it on G2, and the noise figure with wire resistance read 5.54 dB there. M2 and MC are therefore drawn as four rows of 2 um fingers, which quarters M2's gate resistance (design failures).
-
-The core covers 10,442 um2.
+The core covers 10,957 um2.
 
 ## Planted faults
 
 | Patch | Change | Caught by |
 |---|---|---|
-| `tests/faults/r2_unit_on_dp.patch` | one R2 unit's lower head on dp, so R1 has five units and R2 nine | LVS in `signoff/kisbal_core.toml` |
+| `tests/faults/r2_unit_on_dp.patch` | one R2 unit's lower head on dp, so R1 has five units and R2 ten | LVS in `signoff/kisbal_core.toml` |
 | `tests/faults/r1_unit_missing.patch` | one R1 unit gone from the schematic and from the layout | the gain imbalance row in `signoff/kisbal.toml`, which simulates the extracted core |
