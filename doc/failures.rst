@@ -260,3 +260,13 @@ Followers overlapping the resistor row
 --------------------------------------
 
 With R2 at 11 units or the cascode rows at five, the row of load resistors reached past the left edge of the follower column, and Magic joined OUTP to VDD and VSS. The follower columns now start after the end of the resistor row. The extra row of M2 and MC narrowed the MC run below the width of M3, so the DN, CX and VCAS ties are kept over the MC run, and M3's row moved up by 0.125 um to keep its VSS pad 0.4 um from the G2 strap on met3.
+
+Tail rows of unequal length
+---------------------------
+
+A try with 22 tail fingers split them 8, 7 and 7 over the three rows. The VBF tie is placed from the longest row, so it missed the gate bars of the shorter rows and LVS found their gates on nets of their own. The tails now have 21 fingers, 7 in each row.
+
+No gm3 null with more current in M2
+-----------------------------------
+
+With M2 at 6.7 mA its gm3 is more negative than M3 can cancel within the trim range: ``make gm3`` on the extracted core finds the summed gm3 still negative at the top code at every corner (-52 mA/V3 at tt, -4.6 at ss_cold, -85 at ss_hot, -118 at ff_cold, -56 at ff_hot). The datasheet code stays 0, where the model meets the IIP3 rows, and the stretch row of the gm3 record stands on the pending list until the pair and its auxiliary device are designed again.

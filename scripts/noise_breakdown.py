@@ -99,8 +99,9 @@ def group(devices, rules, names=None):
     names = names or {}
     for device, power in devices.items():
         # a kit resistor of the extraction is a subcircuit within a subcircuit (x2.x0.rbody)
-        owner = next((device[:k] for k in [len(device)] + [m.start() for m in re.finditer(r"\.", device)][::-1]
-                      if device[:k] in names), None)
+        owner = device
+        while owner and owner not in names:
+            owner = owner.rpartition(".")[0]
         text = f"{device} {names[owner]}" if owner else device
         label = next((label for label, pattern in rules if re.search(pattern, text)), "other")
         groups[label] = groups.get(label, 0.0) + power
