@@ -110,6 +110,37 @@ build/twotone/%.seconds:
 	echo "$* done in $$(cat $@) s with status $$status"; \
 	exit $$status
 
+# transistor two-tone runs at each corner's datasheet code and with M3 off, outside CI, three corners
+# at a time: the datasheet-code run is copied, its cells get M3's gates on vss (scripts/m3_off.py), and
+# ngspice runs the copy with the run's own init. The extracted core is the default, as for make
+# twotone (M3_OFF_VIEW=--schematic runs the schematic).
+M3_OFF_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+M3_OFF_VIEW := $(TWOTONE_VIEW)
+M3_OFF_DIR := build/records/m3_off
+
+.PHONY: m3-off
+
+m3-off: seq layout
+	rm -rf $(M3_OFF_DIR) $(M3_OFF_DIR).txt $(M3_OFF_DIR).csv
+	mkdir -p $(M3_OFF_DIR)
+	-$(MAKE) -j3 -k $(M3_OFF_CORNERS:%=$(M3_OFF_DIR)/%.done)
+	$(PYTHON) scripts/m3_off.py table --runs-in $(M3_OFF_DIR) --table $(M3_OFF_DIR).csv $(M3_OFF_CORNERS) \
+		> $(M3_OFF_DIR).txt; status=$$?; cat $(M3_OFF_DIR).txt; exit $$status
+
+$(M3_OFF_DIR)/%.done:
+	signoff sim $(TWOTONE_CONFIG) twotone -j 1 $(M3_OFF_VIEW) --corner $* --out $(M3_OFF_DIR)/$* \
+		> $(M3_OFF_DIR)/$*.log 2>&1 || { tail -3 $(M3_OFF_DIR)/$*.log; exit 1; }
+	rm -rf $(M3_OFF_DIR)/$*_m3off
+	cp -r $(M3_OFF_DIR)/$* $(M3_OFF_DIR)/$*_m3off
+	run=$(M3_OFF_DIR)/$*_m3off/spec/twotone/$*; \
+	test -f $$run/run.sp || { echo "no two-tone deck in $$run"; exit 1; }; \
+	rm -f $$run/twotone_*.dat $$run/twotone.marks $$run/post.log && \
+	$(PYTHON) scripts/m3_off.py netlist $$run/cells.spice $$run/cells_m3off.spice && \
+	mv $$run/cells_m3off.spice $$run/cells.spice && \
+	$(call run_ngspice,$(M3_OFF_DIR)/$*_m3off,$$run,run.sp,run.log) && \
+	$(PYTHON) scripts/iip3.py --dir $$run > $$run/post.log 2>&1 || { tail -3 $$run/post.log; exit 1; }
+	touch $@
+
 # ngspice on a deck of a signoff run, in its folder $(2), with the init that signoff wrote for the run
 # $(1). ngspice 45 reads a .spiceinit in the working folder ahead of SPICE_USERINIT_DIR, so the folder
 # must hold none.
@@ -225,7 +256,8 @@ noise-budget: seq layout
 	cat build/records/noise_budget.txt
 
 # summed gm3 of the common-source pair against the M3 gate bias, extracted core, outside CI
-# (GM3_VIEW=--schematic runs the schematic)
+# (GM3_VIEW=--schematic runs the schematic). A corner whose summed gm3 crosses zero nowhere over the
+# swept bias is recorded with the range it ran over; any other run without a result fails the target.
 GM3_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 GM3_VIEW :=
 
@@ -239,6 +271,9 @@ gm3: seq layout
 			--out build/records/gm3/$$corner > build/records/gm3/$$corner.log 2>&1; \
 		if grep -q "^gm3 $$corner: gm3_sum_ma_v3=" build/records/gm3/$$corner.log; then \
 			grep "^gm3 $$corner:\|^row" build/records/gm3/$$corner.log >> build/records/gm3.txt; \
+		elif grep -q "^gm3 $$corner: .*the summed gm3 does not cross zero" build/records/gm3/$$corner.log; then \
+			grep "^gm3 $$corner: .*the summed gm3 does not cross zero" build/records/gm3/$$corner.log \
+				| sed 's/; see .*//' >> build/records/gm3.txt; \
 		else \
 			echo "gm3 $$corner: no result, see build/records/gm3/$$corner.log" >> build/records/gm3.txt; \
 		fi; \
@@ -286,9 +321,10 @@ model-fit: seq layout
 	cat build/records/model_fit.log
 
 # IIP3 of the model against trim code at every corner, outside CI, MODEL_CODES_JOBS runs at a
-# time (each runs its two transistor two-tone levels side by side, so two simulators a run), with
-# the transistor two-tone table of make twotone and the gm3 record of make gm3 beside it. The
-# extracted core is the default, as for make twotone (MODEL_CODES_VIEW=--schematic fits the schematic).
+# time (each fits from the transistor two-tone at the fit level alone, as every run with the choke
+# given does), with the transistor two-tone table of make twotone, the M3-off table of make m3-off
+# and the gm3 record of make gm3 beside it. The extracted core is the default, as for make twotone
+# (MODEL_CODES_VIEW=--schematic fits the schematic).
 # MODEL_CODES_DCR sets the choke's dc resistance; it is always given, because without it the
 # low-resistance row of the model bench would add a second run to every code. Another value than
 # the deck's 19.6 ohm writes its own folder and plot (make model-codes MODEL_CODES_DCR=1).
@@ -307,12 +343,17 @@ model-codes: seq layout
 	mkdir -p $(MODEL_CODES_DIR)
 	-$(MAKE) -j$(MODEL_CODES_JOBS) -k $(MODEL_CODES_RUNS:%=$(MODEL_CODES_DIR)/%.log)
 	$(PYTHON) scripts/iip3_codes.py --runs-in $(MODEL_CODES_DIR) --transistor build/twotone/iip3_codes.csv \
-		--gm3 build/records/gm3.txt --table $(MODEL_CODES_DIR)/iip3_codes.csv \
+		--gm3 build/records/gm3.txt --m3-off $(M3_OFF_DIR).csv --table $(MODEL_CODES_DIR)/iip3_codes.csv \
 		--plot doc/plots/iip3_codes$(MODEL_CODES_SUFFIX).png \
 		--label "model bench against trim code, $(if $(MODEL_CODES_VIEW),schematic,extracted) core, choke of $(MODEL_CODES_DCR) ohm at dc, run on $$(date +%Y-%m-%d)" \
 		$(MODEL_CODES_RUNS) | tee $(MODEL_CODES_DIR)/peaks.txt
 
+# signoff sim exits non-zero for these runs, because the row fit_im3_slope needs the check level
+# that a run with the choke given leaves out; a run counts when it prints its figures, and
+# iip3_codes.py reads and checks each run's figures
 $(MODEL_CODES_DIR)/%.log:
 	signoff sim signoff/records/kisbal_records.toml model -j 1 $(MODEL_CODES_VIEW) \
 		--corner $(firstword $(subst _code, ,$*)) --at code=$(lastword $(subst _code, ,$*)) \
-		--at dcr=$(MODEL_CODES_DCR) --out $(MODEL_CODES_DIR)/$* > $@.part 2>&1 && mv $@.part $@
+		--at dcr=$(MODEL_CODES_DCR) --out $(MODEL_CODES_DIR)/$* > $@.part 2>&1; \
+	grep -q "^model $(firstword $(subst _code, ,$*)) .*: code=.*iip3_dbm=" $@.part || { tail -3 $@.part; exit 1; }
+	mv $@.part $@

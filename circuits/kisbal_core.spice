@@ -13,8 +13,9 @@ xm1c dp vcas d1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=24 mult=24 ad=0.58 as=0
 * with wire resistance at 6.1 dB at ss, 105 c with low resistors. 2 um fingers: the gate
 * resistance of 4 um fingers added about 0.14 dB to the noise figure
 xm2 cx g2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=200 mult=200 ad=0.29 as=0.29 pd=2.29 ps=2.29
-* 52 unit fingers below threshold: their positive gm3 nulls that of M2 near 0.64 V at tt,
-* against the drain swing of the 71 ohm r2
+* 52 unit fingers below threshold, biased by the trim: their positive gm3 works against the negative
+* gm3 of M2, but at M2's 6.7 mA the summed static gm3 stays negative over the whole trim range, and
+* M3 lowers the whole-circuit IIP3 at every code (two-tone with M3 off, make m3-off)
 xm3 cx g3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=52 mult=52 ad=0.58 as=0.58 pd=4.29 ps=4.29
 * 400 um with cx near 0.45 V: the cascode node moves little with the current, and a moving
 * cx adds to the negative gm3 of M2. Fingers as M2's, since both share the rows

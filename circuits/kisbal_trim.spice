@@ -7,7 +7,8 @@ xm2tc itop vcas c2t vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=2 mult=2 ad=0.29 as
 xm2t c2t itop vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=2 mult=2 ad=0.29 as=0.29 pd=2.29 ps=2.29
 
 * ladder of 300 ohm res_high_po units: six for the offset to tap 7, one per step below;
-* the offset puts the gm3 null of tt near code 4
+* the offset put the gm3 null of tt near code 4 in the first circuit; with M2 at 6.7 mA the summed
+* gm3 has no null in the range, and code 0, the lowest bias of M3, gives the most IIP3
 xro1 itop ro1 vss sky130_fd_pr__res_high_po w=2.85 l=1.375
 xro2 ro1 ro2 vss sky130_fd_pr__res_high_po w=2.85 l=1.375
 xro3 ro2 ro3 vss sky130_fd_pr__res_high_po w=2.85 l=1.375

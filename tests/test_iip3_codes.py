@@ -79,3 +79,46 @@ def test_missing_records_fail(tmp_path):
         iip3_codes.read_transistor(tmp_path / "none.csv")
     with pytest.raises(iip3_codes.CodesError, match="not found"):
         iip3_codes.read_gm3(tmp_path / "none.txt")
+
+
+def test_m3_off_beside_each_peak(tmp_path, capsys):
+    # unequal M3-off figures, and the corners of the table in the other order than the runs
+    (tmp_path / "m3_off.csv").write_text("corner,code,iip3_code_dbm,iip3_m3_off_dbm,m3_gain_db\n"
+                                        "ss_hot,1,-2.5,-2.0,-0.5\ntt,0,6.7,7.3,-0.6\n")
+    assert iip3_codes.main(arguments(tmp_path) + ["--m3-off", str(tmp_path / "m3_off.csv"),
+                                                  "--plot", str(tmp_path / "codes.png")]) == 0
+    out = capsys.readouterr().out.splitlines()
+    assert out[0].startswith("tt: model peak 6.50 dBm") and out[0].endswith("with M3 off 7.30 dBm")
+    assert out[1].startswith("ss_hot: model peak -2.80 dBm") and out[1].endswith("with M3 off -2.00 dBm")
+    assert (tmp_path / "codes.png").stat().st_size > 0
+
+
+def test_a_garbled_or_missing_m3_off_table_fails(tmp_path, capsys):
+    (tmp_path / "m3_off.csv").write_text("corner,code,iip3_m3_off_dbm\ntt,0,seven\n")
+    assert iip3_codes.main(arguments(tmp_path) + ["--m3-off", str(tmp_path / "m3_off.csv")]) == 1
+    assert "lacks corner or iip3_m3_off_dbm" in capsys.readouterr().err
+    with pytest.raises(iip3_codes.CodesError, match="not found"):
+        iip3_codes.read_m3_off(tmp_path / "none.csv")
+    (tmp_path / "empty.csv").write_text("corner,code,iip3_m3_off_dbm\n")
+    with pytest.raises(iip3_codes.CodesError, match="no rows"):
+        iip3_codes.read_m3_off(tmp_path / "empty.csv")
+
+
+def test_a_corner_without_gm3_null(tmp_path, capsys):
+    # the record of a corner whose summed gm3 never crosses zero, beside one that does
+    (tmp_path / "gm3.txt").write_text(
+        "gm3 tt: the post of bench gm3 exited with 1: gm3.py: the summed gm3 does not cross zero over "
+        "0.5092 to 0.8242 V (it runs from -605.4 to -51.78 mA/V3)\n"
+        "gm3 ss_hot: gm3_sum_ma_v3=-66.059, null_vg3_v=0.63274, null_code=5, iip3_null_dbm=22.604\n")
+    assert iip3_codes.read_gm3(tmp_path / "gm3.txt") == {"tt": None, "ss_hot": (5, 22.604)}
+    argv = arguments(tmp_path)
+    argv[argv.index("--gm3") + 1] = str(tmp_path / "gm3.txt")
+    assert iip3_codes.main(argv) == 0
+    out = capsys.readouterr().out.splitlines()
+    assert "no gm3 null over the swept M3 bias" in out[0] and "gm3 null at code 5" in out[1]
+
+
+def test_a_gm3_run_without_result_fails(tmp_path):
+    (tmp_path / "gm3.txt").write_text("gm3 tt: no result, see build/records/gm3/tt.log\n")
+    with pytest.raises(iip3_codes.CodesError, match="no null_code"):
+        iip3_codes.read_gm3(tmp_path / "gm3.txt")
