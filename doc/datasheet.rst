@@ -1,7 +1,7 @@
 kisbal datasheet
 ================
 
-kisbal is a wideband balun-LNA hard macro for SKY130 at 1.8 V. It takes a single-ended 50 ohm signal at RF_IN and drives a differential mixer input from 0.4 to 2.4 GHz. A common-gate input device matches the source, and an AC-coupled common-source pair gives the inverted output while cancelling the noise and distortion of the input device. An auxiliary device in weak inversion, set by a three-bit trim, nulls the third-order transconductance of the common-source device (derivative superposition). Source followers drive the mixer. A sequencer releases the power-down clamps, precharges the bias nodes and raises READY after a fixed count of clock cycles. A real-number model in SystemVerilog, fitted at each corner from the transistors, stands for the macro in system simulation.
+kisbal is a wideband balun-LNA hard macro for SKY130 at 1.8 V. It takes a single-ended 50 ohm signal at RF_IN and drives a differential mixer input from 0.4 to 2.4 GHz. A common-gate input device matches the source, and an AC-coupled common-source pair gives the inverted output while cancelling the noise and distortion of the input device. An auxiliary device in weak inversion beside the common-source device, biased by a three-bit trim, adds a positive third-order transconductance against the negative one of the common-source device (derivative superposition); in the present circuit it does not raise the IIP3 of the macro, which reads 0.2 to 1.0 dB more with the auxiliary device switched off (under linearity). Source followers drive the mixer. A sequencer releases the power-down clamps, precharges the bias nodes and raises READY after a fixed count of clock cycles. A real-number model in SystemVerilog, fitted at each corner from the transistors, stands for the macro in system simulation.
 
 Pins
 ----
@@ -147,7 +147,7 @@ The code selects one of eight taps of a resistor ladder that hangs from a replic
      - 8.02
      - 7.47
 
-Code 0 was chosen because the transistor two-tone sweep of the whole analog macro (``make twotone``) gave the highest IIP3 there at all five corners on an earlier circuit (under linearity). That sweep and ``make model-codes`` were not run again on the present circuit. ``make gm3`` was run again on the present circuit (under linearity).
+Code 0 is the code of the highest IIP3 in the transistor two-tone sweep of the whole analog macro (``make twotone``, extracted core, under linearity) at ss_cold, ss_hot, ff_cold and ff_hot. At tt code 1 read 0.004 dB above code 0 and code 2 0.011 dB below it, inside the 0.02 to 0.04 dB by which the step size of the run moves the figure, so tt keeps code 0. It is the lowest bias of M3 in the trim range: with M3 switched off the macro reads more IIP3 still at every corner (under linearity).
 
 Linearity
 ---------
@@ -232,7 +232,7 @@ IIP3 is judged on the real-number model at each corner's trim code. The model be
 
 With a choke of 1 ohm at DC the model bench runs the -30 dBm level alone, so that run has no slope. The slope of IM3 against the fundamental rises above -30 dBm at the slow corners, because a fifth-order term sets in. In transistor two-tone runs at ss_hot on the schematic core of an earlier circuit, outside CI and not run again, it read 3.13 from -35 to -30 dBm, 3.46 from -30 to -25 dBm and 3.81 from -25 to -20 dBm.
 
-IIP3 against trim code was run on the schematic core of an earlier circuit, before M2's current and fingers, R2, the follower tails and the netlists of the multi-finger devices changed, and was not run again. The model column is ``make model-codes`` (one fit for every corner and code, with the model of one pole per output). The two-tone column is ``make twotone``, the longer transistor test (two levels of -30 and -25 dBm, 300 ns of settling, 2 ps steps, tones at 1.00 and 1.02 GHz), run at every code at tt and at the even codes elsewhere. The slope of IM3 against the fundamental was 2.96 to 3.19 in every two-tone run. Figures in dBm.
+IIP3 against trim code, with M3 switched off beside it, was run again on the present circuit on 2026-12-24, outside CI, on the core extracted for capacitance with its parallel fingers merged (bias and trim as schematics). The two-tone columns are ``make twotone``, the longer transistor test (two levels of -30 and -25 dBm per tone, 300 ns of settling, 2 ps steps, tones at 1.00 and 1.02 GHz), at every code at tt and at the even codes elsewhere. The model columns are ``make model-codes`` (one fit for every corner and code, choke of 19.6 ohm at DC). The row M3 off is ``make m3-off``: the same two-tone run at the datasheet code, repeated on a copy of its netlist in which the gate of M3 is moved from G3 to VSS, so that M3 keeps its capacitances but conducts nothing. The slope of IM3 against the fundamental was 3.01 to 3.08 in the two-tone runs at tt and the fast corners, and 3.19 to 3.50 at the slow corners, where a fifth-order term sets in above -30 dBm. Figures in dBm.
 
 .. list-table::
    :header-rows: 1
@@ -241,73 +241,124 @@ IIP3 against trim code was run on the schematic core of an earlier circuit, befo
      - tt, model
      - tt, two-tone
      - ss_cold, model
+     - ss_cold, two-tone
      - ss_hot, model
+     - ss_hot, two-tone
      - ff_cold, model
+     - ff_cold, two-tone
      - ff_hot, model
+     - ff_hot, two-tone
    * - 0
-     - 6.46
-     - 6.69
-     - -1.86
-     - -2.90
-     - 6.24
-     - 7.86
-   * - 1
-     - 6.36
-     - 6.58
-     - -1.91
-     - -2.92
-     - 6.09
-     - 7.77
-   * - 2
-     - 6.25
-     - 6.46
-     - -2.00
-     - -2.95
-     - 5.95
-     - 7.67
-   * - 3
-     - 6.09
-     - 6.31
-     - -2.11
-     - -2.99
-     - 5.82
-     - 7.56
-   * - 4
-     - 5.94
-     - 6.15
-     - -2.27
-     - -3.04
-     - 5.70
-     - 7.46
-   * - 5
-     - 5.77
-     - 5.97
-     - -2.50
-     - -3.12
-     - 5.62
-     - 7.35
-   * - 6
-     - 5.60
-     - 5.80
-     - -2.78
-     - -3.22
-     - 5.58
-     - 7.25
-   * - 7
      - 5.43
-     - 5.63
-     - -3.14
-     - -3.38
-     - 5.60
-     - 7.17
+     - 5.49
+     - 2.12
+     - 2.10
+     - 0.08
+     - 0.01
+     - 6.88
+     - 7.09
+     - 8.02
+     - 8.18
+   * - 1
+     - 5.42
+     - 5.49
+     - 2.07
+     -
+     - 0.00
+     -
+     - 6.78
+     -
+     - 8.00
+     -
+   * - 2
+     - 5.42
+     - 5.48
+     - 1.97
+     - 1.94
+     - -0.11
+     - -0.17
+     - 6.71
+     - 6.92
+     - 7.97
+     - 8.13
+   * - 3
+     - 5.35
+     - 5.44
+     - 1.82
+     -
+     - -0.28
+     -
+     - 6.65
+     -
+     - 7.92
+     -
+   * - 4
+     - 5.29
+     - 5.38
+     - 1.57
+     - 1.52
+     - -0.54
+     - -0.57
+     - 6.62
+     - 6.83
+     - 7.86
+     - 8.03
+   * - 5
+     - 5.20
+     - 5.32
+     - 1.19
+     -
+     - -0.90
+     -
+     - 6.61
+     -
+     - 7.80
+     -
+   * - 6
+     - 5.09
+     - 5.18
+     - 0.58
+     - 0.50
+     - -1.42
+     - -1.43
+     - 6.62
+     - 6.83
+     - 7.72
+     - 7.88
+   * - 7
+     - 4.93
+     - 5.03
+     - -0.44
+     -
+     - -2.10
+     -
+     - 6.65
+     -
+     - 7.62
+     -
+   * - M3 off
+     -
+     - 5.75
+     -
+     - 2.33
+     -
+     - 0.22
+     -
+     - 8.05
+     -
+     - 8.71
 
 .. image:: plots/iip3_codes.png
 
-On that circuit IIP3 fell steadily as the code rose at every corner, so the peak lay at code 0, the bottom of the trim range (at ff_cold the curve flattened above code 5). The static gm3 of the common-source pair (``make gm3`` on the schematic of that circuit) placed its null at codes 3 (tt, ff_cold) and 5 (ss_cold, ss_hot), three to five codes above the peak, and predicted an IIP3 of 20.5 to 23.8 dBm there, 14 to 26 dB above the whole circuit. The static null is not the peak because most of the IM3 of the whole circuit comes from second-order interaction. The difference tone and the products near 2 GHz on RF_IN reach the gates of M2 and M3 through Cc2 and Cc3 and mix in the pair, while the third-order term that M3 cancels is a small part. A higher code adds the gate drive of M3, which raised the gain by up to 0.45 dB and the second-order products with it. The model columns lay 0.2 dB below the two-tone columns at every code, because the fit run is shorter (100 ns of settling against 300 ns, and 4 ps steps against 2 ps). On the extracted core of that circuit IIP3 was about 1 dB lower than on the schematic.
+What M3 does: it adds a positive third-order transconductance and a little gain to the common-source pair, 0.60 dB from code 0 to code 7 at tt and up to 0.56 dB at ss_cold in the two-tone runs. What it does not do: it does not raise the IIP3 of the macro. At the datasheet code, the lowest bias in the trim range, the macro reads less IIP3 than with M3 switched off at every corner, by 0.27 dB at tt, 0.23 dB at ss_cold, 0.21 dB at ss_hot, 0.96 dB at ff_cold and 0.53 dB at ff_hot, and every higher code lowers IIP3 further (at tt codes 0 to 2 lie within 0.02 dB, and at ff_cold the curve is level above code 4). The aim of a code inside 1 to 6 that beats M3 switched off by at least 1 dB at every corner is not met, and stands on the pending list with these figures.
+
+The cause was measured on the schematic (design failures; signoff/records/m3_against_m3_off). Most of the IM3 of the macro comes from second-order interaction: the difference tone and the products near 2 GHz on RF_IN reach the gates of M2 and M3 through Cc2 and Cc3 and mix in the pair's second-order transconductance. M2 runs in moderate inversion, where that term is large and its third-order term small, and M3 in weak inversion adds to the mixing more than its third-order term cancels. With M2 at two to four times the current per finger, M3 raised IIP3 at tt by 1.2 to 2.9 dB, but that costs gain balance, noise figure and headroom, or more than 24 mW. At the slow corners the followers set IIP3: on the schematic at ss_hot the outputs read 5 to 6 dB less than the drains, and ideal tail currents in place of the follower tails (a probe) raised IIP3 there from 1.97 to 7.40 dBm with M3 switched off. With M2 at twice the current per finger and behavioural followers (also a probe), M3 raised IIP3 at ss_hot by 1.74 dB: M3 can earn its place only with both changes, and neither was found within the other rows.
+
+The schematic reads more IIP3 than the extraction: ``make m3-off M3_OFF_VIEW=--schematic M3_OFF_CORNERS=tt`` gave 8.24 dBm at code 0 and 9.33 dBm with M3 switched off, 2.75 and 3.58 dB above the extracted core. The model columns lie 0.01 to 0.21 dB from the two-tone columns, because the fit run is shorter (100 ns of settling against 300 ns, 4 ps steps against 2 ps, one level).
 
 The sweep with a choke of 1 ohm at DC (``make model-codes MODEL_CODES_DCR=1``) was run on an earlier circuit for tt at code 0 only, where the model gave 9.09 dBm on the schematic core, and was not run again.
 
-On the present circuit ``make gm3`` (extracted core, outside CI) finds no zero crossing of the summed gm3 of M2 and M3 within the trim range at any corner, because M2 now runs 6.7 mA at a higher overdrive. At the top code the sum still reads -52 mA/V3 at tt, -4.6 at ss_cold, -85 at ss_hot, -118 at ff_cold and -56 at ff_hot. The stretch row gm3_null_code of that record is therefore unmet at every corner and is on the pending list.
+``make gm3`` (extracted core, run again on 2026-12-24) finds no zero crossing of the summed static gm3 of M2 and M3 over the swept M3 bias, from 0.1 V below the lowest tap to 0.1 V above the highest, at any corner. At ff_hot, where the question was left open, the sum runs from -272 mA/V3 at the bottom of the sweep to -56 mA/V3 at the top: no null there either. The sum runs from -605 to -52 mA/V3 at tt, -1304 to -4.6 at ss_cold, -728 to -85 at ss_hot and -795 to -118 at ff_cold, because M2 runs 6.7 mA at a higher overdrive than M3 can cancel in weak inversion. The stretch row gm3_null_code of that record is therefore unmet at every corner and is on the pending list. On this circuit the static null would not mark the best code in any case, since the static term carries a small part of the IM3.
 
 Real-number model
 -----------------
@@ -426,7 +477,7 @@ The fitted parameters at code 0 in the sign-off run named under results per corn
      - 36.7
      - 37.1
 
-A model bench run took 55 to 84 s in the sign-off run (by the times of the files in its folders), most of it in the transistor two-tone transients, against the 20 minutes that the bench allows. model/kisbal_fit_tt.txt is the fit at tt, written by ``make model-fit`` and read by the logic bench. In the sign-off run that file still held the fit of an earlier circuit (gain_p 4.33, gain_n -4.34, a3 -33.8). It now holds the fit at tt of that run, shown above, and ``signoff sim signoff/kisbal.toml logic`` with it read 0 failed checks on 2026-12-24.
+A model bench run took 59 to 88 s in the sign-off run (by the times of the files in its folders), most of it in the transistor two-tone transients, against the 20 minutes that the bench allows. model/kisbal_fit_tt.txt is the fit at tt, taken from the model bench at tt of the clean run before this one on the same circuit, and read by the logic bench, which found 0 failed checks with it in this run (row logic_bench).
 
 The model leaves out the following, and results that depend on them must come from the transistor benches:
 
@@ -695,7 +746,7 @@ The picture is made from the GDS of the present core by layout/plot.py (``make l
 Results per corner
 ------------------
 
-Every figure below comes from the ``.ci/run`` on a clean clone on 2026-12-24 that ran ``signoff run`` on each configuration and passed in 23.3 minutes on 8 cores. signoff/kisbal.toml ended SIGNOFF OPEN (its 41 spec items met, one of four planted faults a listed miss), signoff/kisbal_core.toml SIGNOFF PASS, and signoff/kisbal_core_rc.toml SIGNOFF OPEN (7 of 8 items met, the noise figure unmet and recorded as out of reach). The figures are at trim code 0, with the bias and trim cells as schematics and the sequencer from its flow netlist. The rows marked capacitance, and every row of the second per-corner table, simulate the core extracted from its layout with capacitance only (signoff/kisbal.toml) at the five corners tt, ss_cold, ss_hot, ff_cold and ff_hot. The rows marked wire resistance simulate the core extracted with the resistance of its wiring as well (signoff/kisbal_core_rc.toml) at the same five corners and at eight crossings of ss with low resistors and ff with high resistors at 1.62 and 1.98 V and -40 and 105 C, 13 corners in all. Typ is tt in both. IIP3 and the gain agreement come from the real-number model fitted in that run, and the IM3 slope from the transistor two-tone runs of its fit. The saturation margin is the least vds - vdsat over M1, M1C, M2, M3, MC, the followers and their tails at the operating point of the ac bench. The gain, S11 and imbalance rows are the worst point from 0.4 to 2.4 GHz. Power at tt is 21.53 mW. The first table gives the least, typical and greatest figure over the corners of each extraction, with the corner of the side that the limit bounds.
+Every figure below comes from the ``.ci/run`` on a clean clone on 2026-12-24 that ran ``signoff run`` on each configuration and passed in 27.3 minutes on 8 cores. signoff/kisbal.toml ended SIGNOFF OPEN (its 41 spec items met, one of four planted faults a listed miss), signoff/kisbal_core.toml SIGNOFF PASS, and signoff/kisbal_core_rc.toml SIGNOFF OPEN (7 of 8 items met, the noise figure unmet and recorded as out of reach). The figures are at trim code 0, with the bias and trim cells as schematics and the sequencer from its flow netlist. The rows marked capacitance, and every row of the second per-corner table, simulate the core extracted from its layout with capacitance only (signoff/kisbal.toml) at the five corners tt, ss_cold, ss_hot, ff_cold and ff_hot. The rows marked wire resistance simulate the core extracted with the resistance of its wiring as well (signoff/kisbal_core_rc.toml) at the same five corners and at eight crossings of ss with low resistors and ff with high resistors at 1.62 and 1.98 V and -40 and 105 C, 13 corners in all. Typ is tt in both. IIP3 and the gain agreement come from the real-number model fitted in that run, and the IM3 slope from the transistor two-tone runs of its fit. The saturation margin is the least vds - vdsat over M1, M1C, M2, M3, MC, the followers and their tails at the operating point of the ac bench. The gain, S11 and imbalance rows are the worst point from 0.4 to 2.4 GHz. Power at tt is 21.53 mW. The first table gives the least, typical and greatest figure over the corners of each extraction, with the corner of the side that the limit bounds.
 
 .. list-table::
    :header-rows: 1

@@ -195,8 +195,8 @@ The fourth review extracted the drawn core with the resistance of its wiring, re
    * - RV12
      - The auxiliary device M3 lowers the whole-circuit IIP3 at every bias, so the trim can only lower it.
      - high
-     - Open. The redesign of the pair, its auxiliary and the trim follows this change, because it redraws the core again.
-     - none yet
+     - Out of reach, recorded. Three attempts (signoff/records/m3_against_m3_off, design failures) ran the schematic two-tone with M3's bias swept past the code range and M3 switched off: M2 at a higher overdrive within the power row (100 fingers at about 7.3 mA) let M3 raise IIP3 by 1.22 dB at tt and 1.44 dB at ff_hot but by nothing at ss_cold and -0.22 dB at ss_hot, and broke the gain imbalance (up to 3.15 dB), the noise figure (+0.18 to +0.34 dB) and, with R2 rebalanced, the tails' saturation at ss_hot; 80 fingers at about 8 mA gave +1.97 dB at tt but 24.2 to 24.9 mW; and at the slow corners the follower tails set IIP3 (ideal tails gain 5.4 dB at ss_hot), where M3 cost IIP3 at every bias in every attempt; only a probe with attempt 1's M2 and ideal followers let M3 gain 1.74 dB at ss_hot. The circuit is unchanged, the datasheet code stays 0, and the item stands on the pending list with its figures. The datasheet says what M3 does and does not do.
+     - ``make m3-off`` (transistor two-tone at every corner, datasheet code beside M3 switched off, extracted core): -0.27 dB at tt, -0.23 at ss_cold, -0.21 at ss_hot, -0.96 at ff_cold, -0.53 at ff_hot; ``make twotone``, ``make gm3`` and ``make model-codes`` run again on the extracted core
    * - RV13
      - The model's single pole per output missed the ac bench by up to +1.27 dB at 0.4 GHz and -1.47 dB at 2.4 GHz, and its IM3 slope rested on one transistor level.
      - medium
@@ -221,7 +221,7 @@ The fourth review extracted the drawn core with the resistance of its wiring, re
 Review of the core held with wire resistance
 --------------------------------------------
 
-The fifth review timed a clean CI run, compared the extracted core with its parallel fingers merged against Magic's netlist, read the netlists against the drawn fingers, ran the core extracted with resistance at crossings of process with the other resistor corner, and ran whole-circuit two-tone tests with M3 switched off. The rows below give what has been done for each finding; RV20 stays open with RV12.
+The fifth review timed a clean CI run, compared the extracted core with its parallel fingers merged against Magic's netlist, read the netlists against the drawn fingers, ran the core extracted with resistance at crossings of process with the other resistor corner, and ran whole-circuit two-tone tests with M3 switched off. The rows below give what has been done for each finding; RV20 is recorded out of reach with RV12.
 
 .. list-table::
    :header-rows: 1
@@ -250,8 +250,8 @@ The fifth review timed a clean CI run, compared the extracted core with its para
    * - RV20
      - On the drawn core M3 still lowers the whole-circuit IIP3 at every corner (RV12).
      - high
-     - Open, with RV12.
-     - none yet
+     - Out of reach with RV12. The record of M3 switched off now runs on the extracted core at every corner beside the datasheet code, and the followers' share at the slow corners is measured in the third attempt of RV12: at ss_hot the outputs read 5 to 6 dB less IIP3 than the drains on the schematic, most of it from the follower tails.
+     - ``make m3-off`` on the extracted core (figures as RV12)
    * - RV21
      - The standby bench lets EN fall before READY in the run that switches the reference off, so power-down after a whole wake-up is never simulated.
      - medium

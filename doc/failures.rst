@@ -129,7 +129,7 @@ Model levels past the weakly nonlinear range
 The model's two-tone test first used -30 and -20 dBm. With a bias fault at ss_cold the model's IIP3 came near -9 dBm, IM3 rose 3.56 dB per dB between the levels and the test refused the run. The model is a pure cubic with no numerical floor, so its levels are now -40 and -30 dBm.
 
 No single bias slip takes the model's IIP3 below its limit
----------------------------------------------------------
+----------------------------------------------------------
 
 A planted circuit fault was sought that moves the model's IIP3 below -10 dBm while the fit still holds. Twenty-three single slips were run through the model bench on the extracted core in 32 runs, mostly at the slow corners: twenty-one in the bias cell (widths and lengths of the mirrors, the ladder sink, the VCAS and VG1 resistors, the filter capacitors, a clamp gate) and two in the follower tails of the core, in a copy of its extracted netlist. The lowest IIP3 was -8.9 dBm at ss_cold and -7.6 dBm at ss_hot, with the M2 bias source at l = 0.35 instead of 0.5 (more M2 current, so the inverting side runs out of headroom). At l = 0.3 the inverting side collapses and IIP3 rises again to -3.1 dBm. Starving M1 by ten times gave -6.1 dBm, because the distortion of M1 cancels at the differential output like its noise. Shortening every PMOS mirror output to 0.4 um gave -5.5 and -6.5 dBm, starving the trim ladder -6.1 dBm, two of the 26 fingers of each follower tail -7.2 dBm, a VCAS bias ten times too low raised IIP3 to 1.2 and -0.3 dBm, and a VG1, VCAS or VBF filter capacitor of 3.2 by 3.2 um instead of 32 by 32 um gave -4.1 to -2.8 dBm. The planted fault turns M1 off instead (the VG1 clamp on PD_B). The model bench then refuses the fit at every corner, because the in-phase output is left with feedthrough whose phase no single pole gives. The sign-off fault check counts a run without a value as no failure, so the fault is not caught, and it stands on the pending list as a listed miss.
 
@@ -270,3 +270,14 @@ No gm3 null with more current in M2
 -----------------------------------
 
 With M2 at 6.7 mA its gm3 is more negative than M3 can cancel within the trim range: ``make gm3`` on the extracted core finds the summed gm3 still negative at the top code at every corner (-52 mA/V3 at tt, -4.6 at ss_cold, -85 at ss_hot, -118 at ff_cold, -56 at ff_hot). The datasheet code stays 0, where the model meets the IIP3 rows, and the stretch row of the gm3 record stands on the pending list until the pair and its auxiliary device are designed again.
+
+M3 costs IIP3 at every corner and bias
+--------------------------------------
+
+The two-tone runs with M3 switched off (``make m3-off``) read more IIP3 than the datasheet code at every corner, so the auxiliary device does not earn its place in the present circuit. Three attempts to make it help by 1 dB at every corner were recorded (signoff/records/m3_against_m3_off, schematic two-tone at -30 dBm per tone with M3's gate held by a source so that its bias could pass the code range):
+
+1. M2 at a higher overdrive within the power row: 100 fingers at about 7.3 mA. M3 then raised IIP3 by 1.22 dB at tt (9.97 against 8.75 dBm with M3 off) and by 1.44 dB at ff_hot, but by nothing at ss_cold and -0.22 dB at ss_hot. The lower gm of M2 left the gain imbalance at 2.39 to 3.15 dB against 2.5 dB and added 0.18 to 0.34 dB of noise figure. R2 of 9 units restored the balance at tt but took the follower tails out of saturation at ss_hot (-0.056 V) and left M3 only +0.35 dB at tt.
+2. M2 at a still higher overdrive with more current, 80 fingers at about 8 mA: +1.97 dB at tt (10.08 against 8.11 dBm) and +2.92 dB with 60 fingers, but 24.2 to 25.4 mW at tt against 24 mW, and at ss_hot M3 cost IIP3 at every bias.
+3. The followers at the slow corners: at ss_hot the outputs read 5 to 6 dB less IIP3 than the drains. With the tails as ideal current sources (a probe, not a design) IIP3 at ss_hot rose from 1.97 to 7.40 dBm, and with behavioural followers to 10.14 dBm, while tails of twice the width, larger drain switches and larger followers gave back 0.1 to 0.6 dB. Even with behavioural followers M3 at code 0 cost 1.2 dB at ss_hot with today's M2, while with attempt 1's M2 and behavioural followers it gained 1.74 dB there (10.86 against 9.12 dBm), which shows the path; attempt 1 with real tails of twice the width left M3 -0.20 dB at ss_hot and +0.95 dB at tt.
+
+The cause is the common-source pair's regime. At the current that the power row leaves and the gm that the noise figure needs, M2 sits in moderate inversion, where its gm2 is large and its gm3 small, so most of the pair's IM3 comes from the second-order products on RF_IN mixing in gm2, and M3 in weak inversion adds to that mixing more than its gm3 cancels. Only a higher overdrive of M2 turns the pair's effective cubic negative enough for M3 to null, and that costs gm, which the noise figure, the gain balance and the headroom of the follower tails can't give up within 24 mW. At the slow corners the tails of the followers set IIP3 whatever M3 does. The present circuit stays as it is, the datasheet code stays 0 at every corner, and the item stands on the pending list with its figures.

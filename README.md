@@ -1,6 +1,6 @@
 # kisbal
 
-kisbal is a wideband balun-LNA hard macro for SKY130 at 1.8 V, made for the duty-cycled radio of a wearable patient monitor. It turns a single-ended 50 ohm antenna input into a differential signal for the mixer from 0.4 to 2.4 GHz. A common-gate input device under a cascode matches the source and gives the in-phase output. An AC-coupled common-source device gives the inverted output and cancels the noise and distortion of the input device. An auxiliary device in weak inversion, biased by a three-bit resistor-ladder trim, nulls the third-order transconductance of the common-source device (derivative superposition). Source followers drive the mixer, and a small sequencer releases the power-down clamps, precharges the bias nodes and raises READY after a fixed count of clock cycles.
+kisbal is a wideband balun-LNA hard macro for SKY130 at 1.8 V, made for the duty-cycled radio of a wearable patient monitor. It turns a single-ended 50 ohm antenna input into a differential signal for the mixer from 0.4 to 2.4 GHz. A common-gate input device under a cascode matches the source and gives the in-phase output. An AC-coupled common-source device gives the inverted output and cancels the noise and distortion of the input device. An auxiliary device in weak inversion, biased by a three-bit resistor-ladder trim, adds a positive third-order transconductance against the negative one of the common-source device (derivative superposition); in the present circuit it does not raise IIP3, which reads 0.2 to 1.0 dB more with it switched off (open item below). Source followers drive the mixer, and a small sequencer releases the power-down clamps, precharges the bias nodes and raises READY after a fixed count of clock cycles.
 
 ## Block diagram
 
@@ -58,26 +58,26 @@ Worst case at trim code 0, from the `.ci/run` on a clean clone on 2026-12-24 tha
 | Sequencer flow, setup and hold slack, slow corner | at least 0 ns | 27.58 and 0.708 ns | |
 | Sequencer flow, setup and hold slack, fast corner | at least 0 ns | 30.33 and 0.209 ns | |
 
-The project adds its own rows: gain, S11 and READY margin with a choke of 1 ohm at DC (every corner) and power with it at tt, the mismatch rows at the slow corners, the saturation margin, the model rows (IIP3 margin, IIP3 with the 1 ohm choke, gain at the band edges, IM3 slope), the power-down rows with the reference switched off and the time from READY to EN falling in that run, the rows of the core with wire resistance, and two known-answer checks of the noise-figure and S11 methods. The full tables are `build/signoff/*/spec/table.md` after a run. The three configurations ended so in that run: signoff/kisbal.toml SIGNOFF OPEN, with its 41 spec items met and one fault (below) a listed miss on the pending list; signoff/kisbal_core.toml SIGNOFF PASS; signoff/kisbal_core_rc.toml SIGNOFF OPEN, with the noise figure at two crossings unmet, recorded as out of reach and on the pending list. The whole `.ci/run` took 23.3 minutes on 8 cores (1400 s): 1.3 minutes to build, then the measurement tests (3.8 minutes on one core) beside the sign-off runs. Of the sign-off, signoff/kisbal.toml took 11.0 minutes (spec 508 s, faults 148 s), signoff/kisbal_core.toml 0.5 minutes and signoff/kisbal_core_rc.toml 10.9 minutes (spec 649 s). The run minutes of each bench, summed over its runs, each run on one ngspice thread with the others beside it, add up to about 115 minutes; on a machine of 2 cores CI would therefore take about an hour, an estimate from these figures that was not run:
+The project adds its own rows: gain, S11 and READY margin with a choke of 1 ohm at DC (every corner) and power with it at tt, the mismatch rows at the slow corners, the saturation margin, the model rows (IIP3 margin, IIP3 with the 1 ohm choke, gain at the band edges, IM3 slope), the power-down rows with the reference switched off and the time from READY to EN falling in that run, the rows of the core with wire resistance, and two known-answer checks of the noise-figure and S11 methods. The full tables are `build/signoff/*/spec/table.md` after a run. The three configurations ended so in that run: signoff/kisbal.toml SIGNOFF OPEN, with its 41 spec items met and one fault (below) a listed miss on the pending list; signoff/kisbal_core.toml SIGNOFF PASS; signoff/kisbal_core_rc.toml SIGNOFF OPEN, with the noise figure at two crossings unmet, recorded as out of reach and on the pending list. The whole `.ci/run` took 27.3 minutes on 8 cores (1639 s): 1.4 minutes to build, then the measurement tests (4.2 minutes on one core) beside the sign-off runs. Of the sign-off, signoff/kisbal.toml took 12.0 minutes (spec 532 s, faults 186 s), signoff/kisbal_core.toml 0.3 minutes and signoff/kisbal_core_rc.toml 13.7 minutes (spec 821 s). The run minutes of each bench, summed over its runs, each run on one ngspice thread with the others beside it, add up to about 145 minutes; the same benches on the same circuit took about 115 run minutes in the clean run before, so the machine ran slower this time. On a machine of 2 cores CI would take about 75 minutes, an estimate from these figures that was not run:
 
 | Configuration | Bench | Runs | Run minutes |
 |---|---|---|---|
-| kisbal | standby | 10 | 25.2 |
-| kisbal | function | 10 | 20.3 |
-| kisbal | model | 10 | 10.9 |
-| kisbal | ac | 70 | 1.7 |
-| kisbal | flow | 1 | 1.1 |
-| kisbal | logic | 1 | 0.5 |
+| kisbal | standby | 10 | 25.6 |
+| kisbal | function | 10 | 21.6 |
+| kisbal | model | 10 | 12.0 |
+| kisbal | ac | 70 | 1.9 |
+| kisbal | flow | 1 | 1.4 |
+| kisbal | logic | 1 | 0.7 |
 | kisbal | noise, noise_check, reset, s11_check | 9 | 0.1 |
-| kisbal_core | ac | 5 | 0.3 |
-| kisbal_core_rc | noise | 13 | 49.0 |
-| kisbal_core_rc | ac | 13 | 6.2 |
+| kisbal_core | ac | 5 | 0.4 |
+| kisbal_core_rc | noise | 13 | 68.4 |
+| kisbal_core_rc | ac | 13 | 13.0 |
 
 The ac bench solves its matrix with KLU, which reads the same figures as the default solver on the core with wire resistance (ac data within 1.4e-8) and runs that bench about seven times faster. The noise bench can't use KLU, since ngspice then returns no noise, and its operating point at the cold corners with wire resistance takes several minutes of gmin stepping, so it carries most of the run minutes of signoff/kisbal_core_rc.toml.
 
 Five faults are planted under tests/faults. A missing R1 unit (schematic and layout script) fails the gain imbalance, a resistor unit of R2 drawn on DP fails LVS in signoff/kisbal_core.toml, READY one cycle early in the sequencer fails the logic bench, and RB3 taken from the top of the trim ladder, which holds M3 strongly on at every code, fails the IIP3 margin (-7.93 dBm at ss_cold). The fifth, the VG1 clamp wired to PD_B, turns M1 off, and the model bench then refuses its fit, because the bias never settles. The fault check counts a run without a value as no failure, so this fault is a listed miss in `signoff/pending`.
 
-The other open items on `signoff/pending` are the noise figure with wire resistance at the two crossings of slow transistors with low resistors at 105 C (5.92 dB at 1.62 V and 5.62 dB at 1.98 V against 5.5 dB), which three recorded attempts under signoff/records/rc_noise_figure did not bring within the limit (the noise budget in doc/noise_budget.rst and the design failures give the contributors and the attempts); the gm3 null, which the gm3 record no longer finds at any corner within the trim range since M2 runs more current; and the two-tone record with M3 switched off, which belongs with making the auxiliary device raise IIP3.
+The other open items on `signoff/pending` are the noise figure with wire resistance at the two crossings of slow transistors with low resistors at 105 C (5.92 dB at 1.62 V and 5.62 dB at 1.98 V against 5.5 dB), which three recorded attempts under signoff/records/rc_noise_figure did not bring within the limit (the noise budget in doc/noise_budget.rst and the design failures give the contributors and the attempts); the gm3 null, which the gm3 record finds at no corner over the swept bias of M3; and the aim that the auxiliary device M3 raise IIP3 by at least 1 dB over M3 switched off, at a code inside 1 to 6, at every corner. `make m3-off` reads 0.21 to 0.96 dB less IIP3 at the datasheet code than with M3 switched off, and three recorded attempts under signoff/records/m3_against_m3_off did not reach the aim within the other rows; the datasheet says what M3 does and does not do.
 
 Figures of each corner, the trim code, the output levels, the model and its fit, the sequencer's flow, the crossings, the noise contributors and IIP3 against trim code are in [the datasheet](doc/datasheet.rst).
 
@@ -95,7 +95,7 @@ The measurement tests and the whole sign-off on every configuration:
 make test
 ```
 
-Longer runs outside CI write their records under `build/records`, `build/twotone` and `build/model_codes`: `make crossings` (the shortest benches at the crossings of the ranges), `make twotone` (transistor IIP3 against trim code), `make model-codes` (model IIP3 against trim code at every corner, beside the records of `make twotone` and `make gm3`), `make model-fit` (the fit at tt that the logic bench reads), `make gm3` (summed gm3 of the common-source pair), `make noise-gate` (noise figure with an estimate of gate resistance), `make noise-breakdown` (noise contributors at ff_hot, schematic), `make noise-budget` (noise budget of the core with wire resistance at the worst crossing), `make noise-band` (noise figure over the band) and `make wake-up` (the wake-up waveform). The plots need matplotlib. The datasheet gives their results and the runs that made them.
+Longer runs outside CI write their records under `build/records`, `build/twotone` and `build/model_codes`: `make crossings` (the shortest benches at the crossings of the ranges), `make twotone` (transistor IIP3 against trim code), `make m3-off` (transistor IIP3 at each corner's datasheet code beside the same run with M3 switched off), `make model-codes` (model IIP3 against trim code at every corner, beside the records of `make twotone`, `make m3-off` and `make gm3`), `make model-fit` (the fit at tt that the logic bench reads), `make gm3` (summed gm3 of the common-source pair), `make noise-gate` (noise figure with an estimate of gate resistance), `make noise-breakdown` (noise contributors at ff_hot, schematic), `make noise-budget` (noise budget of the core with wire resistance at the worst crossing), `make noise-band` (noise figure over the band) and `make wake-up` (the wake-up waveform). The plots need matplotlib. The datasheet gives their results and the runs that made them.
 
 ## Tools
 
@@ -113,5 +113,5 @@ The project needs ngspice 45, Yosys with read_slang, OpenROAD with the OpenROAD 
 | benches/ | ngspice decks and board.spice (choke, source, loads, reference, pin drivers) |
 | scripts/ | the flow of the sequencer, the model bench, the Icarus runner of the testbenches and the measurement and plot scripts |
 | tests/ | tests of the scripts, their cases, and the planted faults |
-| signoff/ | the configurations (kisbal of kind models, kisbal_core and kisbal_core_rc of kind analog), the locked limits, the pending list, and records/ with the configuration of the runs outside CI and the records of the attempts on the noise figure at the crossings |
+| signoff/ | the configurations (kisbal of kind models, kisbal_core and kisbal_core_rc of kind analog), the locked limits, the pending list, and records/ with the configuration of the runs outside CI and the records of the attempts on the noise figure at the crossings and on the auxiliary device |
 | doc/ | datasheet, noise budget, design review, design failures |
