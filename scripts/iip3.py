@@ -203,17 +203,28 @@ def read_post(path):
     return values
 
 
-def read_run(folder):
-    """Figures and minutes of one signoff sim run of the bench, kept in its own folder."""
+def read_figures(path, required):
+    """The figures of read_post, failing on any required name that the file lacks."""
+    values = read_post(path)
+    missing = [name for name in required if name not in values]
+    if missing:
+        lines = path.read_text().strip().splitlines()
+        reason = lines[-1] if lines else f"empty {path.name}"
+        raise Iip3Error(f"{path}: no {', '.join(missing)} ({reason})")
+    return values
+
+
+def twotone_post(folder):
+    """The one post.log of bench twotone in a signoff sim run folder."""
     posts = sorted(folder.glob("spec/twotone/*/post.log"))
     if len(posts) != 1:
         raise Iip3Error(f"{folder}: {len(posts)} post.log files of bench twotone, one expected")
-    values = read_post(posts[0])
-    missing = [name for name in TABLE_FIGURES if name not in values]
-    if missing:
-        lines = posts[0].read_text().strip().splitlines()
-        reason = lines[-1] if lines else "empty post.log"
-        raise Iip3Error(f"{folder.name}: no {', '.join(missing)} ({reason})")
+    return posts[0]
+
+
+def read_run(folder):
+    """Figures and minutes of one signoff sim run of the bench, kept in its own folder."""
+    values = read_figures(twotone_post(folder), TABLE_FIGURES)
 
     seconds = folder.parent / f"{folder.name}.seconds"
     if not seconds.is_file():

@@ -29,12 +29,9 @@ def read_run(folder, name):
     if len(logs) != 1:
         raise CodesError(f"{folder / name}: {len(logs)} model command logs, expected one")
     try:
-        values = iip3.read_post(logs[0])
+        values = iip3.read_figures(logs[0], RUN_FIGURES)
     except iip3.Iip3Error as error:
         raise CodesError(str(error)) from None
-    missing = [key for key in RUN_FIGURES if key not in values]
-    if missing:
-        raise CodesError(f"{logs[0]}: missing {', '.join(missing)}")
     if values["code"] != int(match["code"]):
         raise CodesError(f"{logs[0]}: the circuit ran code {values['code']:g}, the run is named {name}")
     return match["corner"], int(match["code"]), values

@@ -87,17 +87,10 @@ def read_pair(folder, corner):
     """IIP3 figures of the datasheet-code run and of the M3-off run of one corner."""
     figures = {}
     for name, run in (("code", folder / corner), ("off", folder / f"{corner}_m3off")):
-        posts = sorted(run.glob("spec/twotone/*/post.log"))
-        if len(posts) != 1:
-            raise M3OffError(f"{run}: {len(posts)} post.log files of bench twotone, one expected")
         try:
-            values = iip3.read_post(posts[0])
+            figures[name] = iip3.read_figures(iip3.twotone_post(run), ("iip3_dbm", "gain_db", "code"))
         except iip3.Iip3Error as error:
             raise M3OffError(str(error)) from None
-        missing = [key for key in ("iip3_dbm", "gain_db", "code") if key not in values]
-        if missing:
-            raise M3OffError(f"{posts[0]}: no {', '.join(missing)}")
-        figures[name] = values
     if figures["code"]["code"] != figures["off"]["code"]:
         raise M3OffError(f"{corner}: the runs read codes {figures['code']['code']:g} and {figures['off']['code']:g}")
     return {

@@ -392,7 +392,7 @@ def copy_runs(tmp_path):
 def test_failed_run_is_reported_and_the_rest_written(tmp_path, capsys):
     code, out, err, rows = table(tmp_path, capsys, RUNS + ["ss_cold_code4"])
     assert code != 0
-    assert "ss_cold_code4: no iip3_dbm, iip3_high_dbm, im3_slope, gain_db, code" in err
+    assert "ss_cold_code4/spec/twotone/ss_cold_code_4.0/post.log: no iip3_dbm, iip3_high_dbm, im3_slope, gain_db, code" in err
     assert "outside 2.5 to 3.5" in err
     assert len(rows) == 6
     assert "best code at ss_cold: 6" in out

@@ -39,7 +39,7 @@ def copy_runs(tmp_path):
 
 @pytest.mark.parametrize("old, new, message", [
     ("iip3_dbm = 6.20", "iip3_dbm = six", "is not 'name = number'"),
-    ("iip3_dbm = 6.20\n", "", "missing iip3_dbm"),
+    ("iip3_dbm = 6.20\n", "", "command.log: no iip3_dbm"),
     ("code = 1", "code = 4", "ran code 4"),
 ])
 def test_a_bad_run_fails(tmp_path, capsys, old, new, message):

@@ -108,3 +108,13 @@ def test_table_codes_must_agree(tmp_path, capsys):
     result = run_main(m3_off.main, ["table", "--runs-in", str(tmp_path), "--table", str(tmp_path / "t.csv"),
                                     "tt"], capsys)
     assert result[0] != 0 and "read codes 3 and 4" in result[2]
+
+
+def test_table_run_without_a_figure_fails(tmp_path, capsys):
+    write_run(tmp_path / "tt", "tt", 9.0, 18.6, 3)
+    write_run(tmp_path / "tt_m3off", "tt", 8.0, 18.6, 3)
+    post = tmp_path / "tt_m3off" / "spec" / "twotone" / "tt" / "post.log"
+    post.write_text(post.read_text().replace("gain_db = 18.6\n", ""))
+    result = run_main(m3_off.main, ["table", "--runs-in", str(tmp_path), "--table", str(tmp_path / "t.csv"),
+                                    "tt"], capsys)
+    assert result[0] != 0 and "post.log: no gain_db" in result[2]
