@@ -77,7 +77,7 @@ The ac bench solves its matrix with KLU, which reads the same figures as the def
 
 Five faults are planted under tests/faults. A missing R1 unit (schematic and layout script) fails the gain imbalance, a resistor unit of R2 drawn on DP fails LVS in signoff/kisbal_core.toml, READY one cycle early in the sequencer fails the logic bench, and RB3 taken from the top of the trim ladder, which holds M3 strongly on at every code, fails the IIP3 margin (-7.93 dBm at ss_cold). The fifth, the VG1 clamp wired to PD_B, turns M1 off, and the model bench then refuses its fit, because the bias never settles. The fault check counts a run without a value as no failure, so this fault is a listed miss in `signoff/pending`.
 
-The other open items on `signoff/pending` are the noise figure with wire resistance at the two crossings of slow transistors with low resistors at 105 C (5.92 dB at 1.62 V and 5.62 dB at 1.98 V against 5.5 dB), which three recorded attempts under signoff/records/rc_noise_figure did not bring within the limit (the noise budget in doc/noise_budget.rst and the design failures give the contributors and the attempts); the gm3 null, which the gm3 record finds at no corner over the swept bias of M3; and the aim that the auxiliary device M3 raise IIP3 by at least 1 dB over M3 switched off, at a code inside 1 to 6, at every corner. `make m3-off` reads 0.21 to 0.96 dB less IIP3 at the datasheet code than with M3 switched off, and three recorded attempts under signoff/records/m3_against_m3_off did not reach the aim within the other rows; the datasheet says what M3 does and does not do.
+The other open items on `signoff/pending` are the noise figure with wire resistance at the two crossings of slow transistors with low resistors at 105 C (5.92 dB at 1.62 V and 5.62 dB at 1.98 V against 5.5 dB), which three recorded attempts under signoff/records/rc_noise_figure did not bring within the limit (the noise budget in doc/noise_budget.rst and the design failures give the contributors and the attempts); the gm3 null, which the gm3 record finds at no corner over the swept bias of M3; and the aim that the auxiliary device M3 raise IIP3 by at least 1 dB over M3 switched off, at a code inside 1 to 6, at every corner. `make m3-off` reads 0.21 to 0.96 dB less IIP3 at the datasheet code than with M3 switched off, and three recorded attempts under signoff/records/m3_against_m3_off did not reach the aim within the other rows; the datasheet says what M3 does and does not do. The list also names the parts of the plan not built yet: the second gain step (pin GAIN), the bias and trim cells drawn with configurations of their own, and the assembled macro with its LEF view.
 
 Figures of each corner, the trim code, the output levels, the model and its fit, the sequencer's flow, the crossings, the noise contributors and IIP3 against trim code are in [the datasheet](doc/datasheet.rst).
 
