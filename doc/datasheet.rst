@@ -547,7 +547,7 @@ Before the core was extracted with wire resistance, ``make noise-gate`` ran the 
 Crossings
 ---------
 
-The shortest bench of each block was run once at the crossings of the specification's ranges, outside CI, with ``make crossings`` (signoff/records/kisbal_records.toml, extracted core, trim codes of the table before the two-tone sweep, which select by supply and temperature). This record was run on an earlier circuit, before M2's current and fingers, R2, the follower tails and the supply straps of the drawn core changed, and was not run again. On that circuit every figure met the limit that the specification sets at the corners. Power is a limit at tt only. The core extracted with wire resistance of the present circuit runs eight of these crossings in CI (results per corner), where the noise figure misses its limit at ss_rlow_hot_lv and ss_rlow_hot_hv.
+The shortest bench of each block was run once at the crossings of the specification's ranges, outside CI, with ``make crossings`` (signoff/records/kisbal_records.toml, extracted core, trim codes of the table before the two-tone sweep, which select by supply and temperature). This record was run on an earlier circuit, before M2's current and fingers, R2, the follower tails and the supply straps of the drawn core changed, and was not run again. On that circuit every figure met the limit that the specification sets at the corners. Power is a limit at tt only. The standby column is the power-down current with the clock running, from the same plain cell netlists as under results per corner, so it too is low for a chip. The core extracted with wire resistance of the present circuit runs eight of these crossings in CI (results per corner), where the noise figure misses its limit at ss_rlow_hot_lv and ss_rlow_hot_hv.
 
 .. list-table::
    :header-rows: 1
@@ -821,7 +821,7 @@ The design aims at 0.3 dB of margin under the noise-figure limit of 5.5 dB with 
 
 The mismatch rows (20 samples) gave at most 1.77 dB and 10.9 degrees at tt, and 2.05 dB and 12.8 degrees at the slow corners (both at ss_cold), against limits of 2.5 dB and 15 degrees. They draw one sample per merged instance of the extracted core. The phase imbalance without mismatch reads up to 11.9 degrees at ss_cold, against about 3 degrees before R2 had eleven units, mostly because the lower R2 moves the pole at DN above the one at DP (design failures). The saturation margin at ss_hot (0.109 V with capacitance only, 0.117 V with wire resistance, against 0.1 V), S11 at ss_hot (-7.56 dB against -7 dB) and iip3_margin at ss_hot (0.08 dBm against 0 dBm) are met with little room.
 
-The power-down current includes the clock tree of the flow netlist, which keeps switching while EN is low. The rows with the reference off wake the macro once and switch the reference source off as EN falls at 1000 ns, 154.8 to 156.1 ns after READY, so power-down starts from a whole wake-up (row standby_ready_to_sleep, at least 100 ns). The fault check of signoff/kisbal.toml caught three of its four planted faults, among them the trim slip rb3_on_ladder_top (RB3 on the top of the trim ladder), which took iip3_margin to -7.93 dBm at ss_cold. The miss is vg1_clamp_on_pd_b, whose faulty circuit the model bench refuses to fit, so iip3 gets no value.
+The power-down current includes the clock tree of the flow netlist, which keeps switching while EN is low. The standard cells of that netlist are simulated from the kit's plain cell netlists, which carry no junction areas and none of the cells' parasitic capacitance, so the switching current of the clock branch is understated and a chip draws more in power-down with the clock running than the power-down rows below give. The rows with the reference off wake the macro once and switch the reference source off as EN falls at 1000 ns, 154.8 to 156.1 ns after READY, so power-down starts from a whole wake-up (row standby_ready_to_sleep, at least 100 ns). The fault check of signoff/kisbal.toml caught three of its four planted faults, among them the trim slip rb3_on_ladder_top (RB3 on the top of the trim ladder), which took iip3_margin to -7.93 dBm at ss_cold. The miss is vg1_clamp_on_pd_b, whose faulty circuit the model bench refuses to fit, so iip3 gets no value.
 
 Per corner, at the five corners of both extractions:
 

@@ -267,3 +267,8 @@ The fifth review timed a clean CI run, compared the extracted core with its para
      - medium
      - tests/faults/rb3_on_ladder_top.patch takes RB3 from the top of the trim ladder, so G3 sits 13 ladder steps above code 0 whatever the code and M3 runs strongly on. The model's fit still stands, and iip3_margin falls to -8.46 dBm at ss_cold. The VG1-clamp case stays as its listed miss.
      - the fault check of signoff/kisbal.toml in CI
+   * - RV24
+     - The power-down figures use the kit's plain cell netlists, without junction areas or parasitic capacitance, so they understate a chip's current.
+     - low
+     - README and datasheet say so beside the figures.
+     - none, documents only

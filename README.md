@@ -42,7 +42,7 @@ Worst case at trim code 0, from the `.ci/run` on a clean clone on 2026-12-24 tha
 | Wake-up, EN to READY | at most 1000 ns | 594 ns | ss_cold, ss_hot |
 | READY after M1 and M2 currents within 2% (every rise of READY from power-up) | at least 0 ns | 177 ns (choke of 1 ohm) | ss_hot |
 | Power, typical | at most 24 mW | 21.5 mW | tt |
-| Power-down current, clock running | at most 10 uA | 3.13 uA | ff_hot |
+| Power-down current, clock running (plain cell netlists, below) | at most 10 uA | 3.13 uA | ff_hot |
 | Power-down nets away from the rails, also with the reference switched off | 0 | 0 | every corner |
 | READY to EN falling in the run that switches the reference off | at least 100 ns | 154.8 ns | ss_cold |
 | IIP3 at the datasheet trim code (model) | at least -10 dBm | 0.08 dBm | ss_hot |
@@ -57,6 +57,8 @@ Worst case at trim code 0, from the `.ci/run` on a clean clone on 2026-12-24 tha
 | Sequencer flow, routing and DRC violations | 0 | 0 | |
 | Sequencer flow, setup and hold slack, slow corner | at least 0 ns | 27.58 and 0.708 ns | |
 | Sequencer flow, setup and hold slack, fast corner | at least 0 ns | 30.33 and 0.209 ns | |
+
+The power-down current comes from runs that simulate the sequencer's standard cells from the kit's plain netlists, which carry no junction areas and none of the cells' parasitic capacitance. A chip therefore draws more in power-down with the clock running, since the clock branch keeps switching while EN is low.
 
 The project adds its own rows: gain, S11 and READY margin with a choke of 1 ohm at DC (every corner) and power with it at tt, the mismatch rows at the slow corners, the saturation margin, the model rows (IIP3 margin, IIP3 with the 1 ohm choke, gain at the band edges, IM3 slope), the power-down rows with the reference switched off and the time from READY to EN falling in that run, the rows of the core with wire resistance, and two known-answer checks of the noise-figure and S11 methods. The full tables are `build/signoff/*/spec/table.md` after a run. The three configurations ended so in that run: signoff/kisbal.toml SIGNOFF OPEN, with its 41 spec items met and one fault (below) a listed miss on the pending list; signoff/kisbal_core.toml SIGNOFF PASS; signoff/kisbal_core_rc.toml SIGNOFF OPEN, with the noise figure at two crossings unmet, recorded as out of reach and on the pending list. The whole `.ci/run` took 27.3 minutes on 8 cores (1639 s): 1.4 minutes to build, then the measurement tests (4.2 minutes on one core) beside the sign-off runs. Of the sign-off, signoff/kisbal.toml took 12.0 minutes (spec 532 s, faults 186 s), signoff/kisbal_core.toml 0.3 minutes and signoff/kisbal_core_rc.toml 13.7 minutes (spec 821 s). The run minutes of each bench, summed over its runs, each run on one ngspice thread with the others beside it, add up to about 145 minutes; the same benches on the same circuit took about 115 run minutes in the clean run before, so the machine ran slower this time. On a machine of 2 cores CI would take about 75 minutes, an estimate from these figures that was not run:
 
